@@ -1,0 +1,35 @@
+* SKIPT testbench fixture
+
+* Models and leaf blocks for a run by hand
+* signoff drops these lines and supplies the corner's models and its own copies of the blocks.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/skipt_bias.spice
+.include ../spice/skipt_follower.spice
+.include ../spice/skipt_xstage.spice
+.include ../spice/skipt_zmirror.spice
+.include ../spice/skipt_buffer.spice
+
+* Defaults for a run by hand
+.param vdd=1.8
+.param supply_start=1 supply_rise=10n
+
+* Supply through its source resistance
+* A bench that powers up from zero sets supply_start to 0 after including this file.
+Vsupply supplysrc 0 dc {vdd*supply_start} pwl(0 {vdd*supply_start} {supply_rise} {vdd})
+Rsupply supplysrc vdd 0.5
+
+* Detector capacitance and shunt
+Cdet in 0 20p
+Rdet in 0 10meg
+
+* Reference through its series resistance
+Vref refsrc 0 0.5
+Rref refsrc ref 1k
+
+* Bias current, counted in the supply current
+Ibias vdd ibias dc {5u*supply_start} pwl(0 {5u*supply_start} {supply_rise} 5u)
+Rbias vdd ibias 10meg
+
+* Sampler load, returned to the reference source ahead of its 1 kOhm
+Cload out refsrc 10p
+Rload out refsrc 20k

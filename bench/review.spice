@@ -1,0 +1,84 @@
+SKIPT operating points of the design review
+
+.include fixture.spice
+.include ../spice/skipt_core.spice
+
+* Core with the follower loop opened at XS, the other loops closed
+Xcore vdd 0 ibias ref in xs out out out skipt_core
+Idet in 0 dc 0
+Lxs in xs 1g
+Cxs xs xsac 1
+Vxs xsac 0 dc 0 ac 0
+
+.control
+set num_threads=1
+op
+
+* Standby currents and pair currents
+* The output stages are repeated units, so one unit's current is scaled by the count.
+let x_standby_p_ua = @m.xcore.xxst.xm15.msky130_fd_pr__pfet_01v8[id]*1e6
+let x_standby_n_ua = @m.xcore.xxst.xm17.msky130_fd_pr__nfet_01v8[id]*1e6
+let buffer_standby_p_ua = 30*@m.xcore.xbuf.xmoutp1.msky130_fd_pr__pfet_01v8[id]*1e6
+let buffer_standby_n_ua = 10*@m.xcore.xbuf.xmoutn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let npair_ua = (@m.xcore.xfol.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xfol.xm10.msky130_fd_pr__nfet_01v8[id])*1e6
+let ppair_ua = (@m.xcore.xfol.xm2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xfol.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
+let npair_gm_us = (@m.xcore.xfol.xm9.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xfol.xm10.msky130_fd_pr__nfet_01v8[gm])*1e6/2
+let ppair_gm_us = (@m.xcore.xfol.xm2.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xfol.xm3.msky130_fd_pr__pfet_01v8[gm])*1e6/2
+let gm_p = @m.xcore.xxst.xm15.msky130_fd_pr__pfet_01v8[gm]
+let gm_n = @m.xcore.xxst.xm17.msky130_fd_pr__nfet_01v8[gm]
+set gm_p_op = $&gm_p
+set gm_n_op = $&gm_n
+echo x_standby_p_ua = $&x_standby_p_ua
+echo x_standby_n_ua = $&x_standby_n_ua
+echo buffer_standby_p_ua = $&buffer_standby_p_ua
+echo buffer_standby_n_ua = $&buffer_standby_n_ua
+echo npair_ua = $&npair_ua
+echo npair_gm_us = $&npair_gm_us
+echo ppair_ua = $&ppair_ua
+echo ppair_gm_us = $&ppair_gm_us
+
+* Gate transfers of the open follower, from XS to T and to both X gates
+* The source resistors under the X devices divide their transconductance by 1 + gm R.
+alter vxs acmag = 1
+ac dec 20 10k 1g
+let to_t = mag(v(xcore.t)/v(xs))
+let to_gp = mag(v(xcore.gp)/v(xs))
+let to_gn = mag(v(xcore.gn)/v(xs))
+let a_t = 1e99
+let a_gp = 1e99
+let a_gn = 1e99
+meas ac a_t find to_t at=2meg
+meas ac a_gp find to_gp at=2meg
+meas ac a_gn find to_gn at=2meg
+let t_half = a_t/sqrt(2)
+let gp_half = a_gp/sqrt(2)
+let gn_half = a_gn/sqrt(2)
+let t_pole = 1e99
+let gp_pole = 1e99
+let gn_pole = 1e99
+meas ac t_pole when to_t=t_half fall=last
+meas ac gp_pole when to_gp=gp_half fall=last
+meas ac gn_pole when to_gn=gn_half fall=last
+
+* Print the X resistance, the X pole with 20 pF and the gate-node poles
+if a_t > 1e98 or a_gp > 1e98 or a_gn > 1e98 or t_pole > 1e98 or gp_pole > 1e98 or gn_pole > 1e98
+  echo Error: a gate transfer or its pole was not found
+else
+  let gm_p = $gm_p_op
+  let gm_n = $gm_n_op
+  let degeneration_p = 1 + gm_p*10.8e3
+  let degeneration_n = 1 + gm_n*10.8e3
+  let rx_ohm = 1/(a_gp*gm_p/degeneration_p + a_gn*gm_n/degeneration_n)
+  let x_pole_mhz = 1/(2*pi*rx_ohm*20p)/1e6
+  let a_g_t = a_t
+  let t_pole_mhz = t_pole/1e6
+  let gp_pole_mhz = gp_pole/1e6
+  let gn_pole_mhz = gn_pole/1e6
+  echo a_g_t = $&a_g_t
+  echo rx_ohm = $&rx_ohm
+  echo x_pole_mhz = $&x_pole_mhz
+  echo t_pole_mhz = $&t_pole_mhz
+  echo gp_pole_mhz = $&gp_pole_mhz
+  echo gn_pole_mhz = $&gn_pole_mhz
+end
+.endc
