@@ -1,41 +1,55 @@
 # Design notes
 
-These notes record the design failures met while the first cut of the SKIPT core was built, each with its cause and the fix that went in. The figures come from development runs of the schematic in ngspice with the kit's combined models at the process corners named, with nominal resistor and capacitor corners and a stand-in for parts still being designed, unless a note names a testbench. Those development decks are not kept, so treat their figures as the reason for a choice, not as results. Results are in the README, each with the command that made it.
+These notes record the design failures met while the first cut of the SKIPT core was built, each with its cause and the fix that went in. Unless a note names a testbench, its figures come from development decks run in ngspice on the schematic with the kit's combined models, at the process corners named and with nominal resistor and capacitor corners. Those decks are not kept, so read their figures as the reason for a choice. The results are in the README, each with the command that made it.
 
 ## Follower input pair transconductance
 
-The plan expected 1.1 mS from a P pair carrying 40 uA a side. The kit's pfet_01v8 in weak inversion gives only about 17 to 20 per volt of gm/ID (slope factor near 2.2), so 40 uA gives 0.61 mS at tt and 0.77 mS at ss_n20C, whatever the width between 400 um and 1600 um. A pair with 1.1 mS would need about 130 uA of tail current and the supply current would pass 200 uA.
+The plan expected 1.1 mS from a P pair carrying 40 uA a side. The kit's pfet_01v8 in weak inversion gives only 17 to 20 per volt of gm/ID (a slope factor near 2.2), so 40 uA gives 0.61 mS at tt and 0.77 mS at ss_n20C, at any width from 400 um to 1600 um. A pair with 1.1 mS would need about 130 uA of tail current, and the supply current would pass 200 uA.
 
-The fix is structural. Both X-device gates are driven through followers with their own current (a deep n-well NMOS follower for the PMOS gate, an NMOS follower from a fixed gate voltage for the NMOS gate), so the pair only drives the small node T (about 56 fF). The gain A_G then comes from the resistor at T rather than from the pair's transconductance.
+The fix is structural. Both X-device gates are driven through followers with their own current, so the pair drives only the small node T (56 fF), and the follower gain comes from the load at T rather than from the pair.
 
 ## Monticelli floating pair does not fit at 1.62 V
 
-A floating PMOS and NMOS between the gate drives failed at ss_n20C_1v62. The PMOS gate sits at 0.61 V there, so a floating PMOS with its source on that node would need its own gate at about -0.35 V. An NMOS source follower lifted the drive node by one VGS, but with its body at VSS the body effect put T at 1.93 V at ff_085C_1v98, leaving the node's current source no headroom. The follower was moved into its own deep n-well with its body tied to its source, which holds T at 1.77 V there.
-
-With both gates buffered, a Monticelli pair between the two buffer inputs would need an NMOS gate three VGS above VSS. That stack measured 1.75 V at tt, so it does not fit either.
+A floating PMOS and NMOS between the gate drives failed at ss_n20C_1v62. The PMOS gate sits at 0.61 V there, so a floating PMOS with its source on that node would need its own gate near -0.35 V. An NMOS source follower lifted the drive node by one VGS, but with its body at VSS the body effect put T at 1.93 V at ff_085C_1v98, which left the node's current source no headroom. The follower was moved into its own deep n-well with its body tied to its source, which holds T at 1.77 V there. With both gates buffered, a Monticelli pair between the two buffer inputs would need an NMOS gate three VGS above VSS, and that stack measured 1.75 V at tt.
 
 ## Floating pair loaded the gain node with the NMOS gates
 
-With the floating pair between T and the NMOS gate, the pair's currents that charge the NMOS gates (0.37 pF) come from T. The gate capacitance appeared at T, which put the T pole near 6 MHz and left the follower loop with 10 to 16 degrees of margin.
+With a floating pair between T and the NMOS gate, the currents that charge the NMOS gates (0.37 pF) came from T. The gate capacitance appeared at T, which put the T pole near 6 MHz and left the follower loop with 10 to 16 degrees of margin.
 
-The class-AB control was rebuilt as a current copy. A half-size PMOS copy of the PMOS X device feeds an NMOS mirror that sinks four times the PMOS current from the NMOS gate node. That node is the source of an NMOS follower whose gate sits at VBN, the sum of two gate-source voltages taken from copies of the NMOS X device and of the follower at their standby densities. The NMOS translinear loop referred to VSS therefore fixes the product of the two X currents, and the follower loop forces them equal at standby. Standby measured 1.75 to 2.28 uA over the five process corners, against 2 uA designed.
+The class-AB control was rebuilt around a current copy. A half-size PMOS copy of the PMOS X device feeds an NMOS mirror that sinks four times the PMOS current from the NMOS gate node. That node is the source of an NMOS follower whose gate sits at VBN, the sum of two gate-source voltages taken from copies of the NMOS X device and of the follower at their standby densities. The NMOS translinear loop referred to VSS therefore fixes the product of the two X currents, and the follower loop makes them equal at standby. The review testbench gives 1.91 to 2.28 uA of standby over tt_027C_1v80, ss_n20C_1v62 and ff_n20C_1v98 (`make review`).
 
 ## Bypass capacitors wired as transistors
 
-The first MOS bypass capacitors were written with the node on the drain and VSS on the gate, so they were off transistors rather than capacitors. The T0 node was not bypassed, and the follower loop showed a resonance near 11 MHz. Every MOS capacitor now has the bypassed node on its gate.
+The first MOS bypass capacitors were written with the node on the drain and VSS on the gate, so they were off transistors rather than capacitors. A node that should have been bypassed was not, and the follower loop showed a resonance near 11 MHz. Every MOS capacitor now has the bypassed node on its gate.
 
 ## Follower mirror offset
 
-The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, and the loop lost its operating point there. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode under a copy of the cascode, with a matching degeneration resistor), so the output node sits at the diode voltage. The dark offset at X fell to under 1 mV at all five process corners.
-
-## Standby level node impedance
-
-The resistor that sets the follower gain returns to T0, a replica of the standby level of T. The replica chain has about 30 kOhm behind it, which with a 4 pF bypass made a pole and zero pair around 1 MHz that cost 9 degrees at the follower crossover. The bypass was raised to 16 pF of NMOS gate capacitance (two devices of 48 um by 20 um).
+The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, where the loop lost its operating point. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode, with its degeneration, under a copy of the cascode), so the output node sits at the diode voltage. The dark row now reads -1.1 to 1.6 mV over the five corners in `signoff run`.
 
 ## Input noise from the follower mirror
 
-The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA, but raised the mirror pole enough to cost 5 degrees of follower margin. The resistors were set to 2.5 kOhm, which gives 1.23 nA at tt and costs 2 degrees.
+The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA but raised the mirror pole enough to cost 5 degrees of follower margin, so the resistors were set to 2.5 kOhm. The noise row now reads 0.99 to 1.08 nA at the three noise corners in `signoff run`.
 
-## Follower margin over temperature
+## Limit cycle after a full-scale step
 
-The follower loop's crossover moved from 6 MHz at ss_085C_1v62 to 11 MHz at ff_n20C_1v98, because every weak-inversion transconductance rises as the thermal voltage falls. The parasitic poles at T and at the two gates stay put, so the margin fell to 44 degrees at ff_n20C. Lowering the gain resistor raised the margin there but took the transimpedance loop below 55 degrees at ss_085C_1v62. An 8 kOhm resistor in series with Cz adds a zero near 10 MHz to the transimpedance loop, which gave that loop enough margin to lower the gain resistor to 18 kOhm. The X-node pole is then 6.1 MHz at tt (rx 1.3 kOhm), below the plan's 15 MHz, and the gate-node transfers have their poles at 35 to 43 MHz.
+The first whole-circuit step testbench showed OUT swinging between 0.29 V and 1.70 V after the 25 uA step at four of the five corners, although every small-signal margin looked sound. Two causes were found.
+
+The resistor that loads T returned to T0, a replica of the standby level of T, which had a 16 pF bypass to hold it still. A full-scale step drove T 1 V low for about 100 ns, the resistor pulled T0 down by 0.5 V, and the 3 uA chain needed microseconds to restore it. While T0 was low, T sat low with it and the PMOS X device stayed on. The bypass was removed and the chain raised to 10 uA, so T0 has no memory and recovers at once.
+
+The X devices run in weak inversion, so a gate swing of a few hundred millivolts multiplied their current a hundredfold. The follower loop's crossover rose with the current and the loop oscillated while it was large. A 10.8 kOhm resistor now sits under each X device, each replica and their copies, which keeps the current near linear in the gate swing. It also reduced the X devices' share of the input noise.
+
+After both changes the step and settle testbenches settle at all five corners, and step_tt reads 0.748 V in `signoff run`.
+
+## Follower margin with the transimpedance loop closed
+
+The follower margin was first tuned in a development deck that broke the loop at XS but also held FB at AC ground, so the transimpedance loop was open. It read 60 to 78 degrees. The loop testbench, which uses Tian's method with the other loops closed as the row requires, reads 37 to 46 degrees over the five corners. The difference is the factor (1 + Zt B/Rf) of the plan's Loops and poles section: the replica current returns to X through Z, the buffer and Rf, and at the follower crossover (about 5 MHz) it costs about 27 degrees.
+
+Three changes were tried against that testbench's measurement at tt and ff_085C_1v98:
+
+| attempt | follower crossover | follower margin | transimpedance margin |
+|---|---|---|---|
+| T load raised from 21 kOhm to 30, 45 and 70 kOhm | 6.2 to 10.3 MHz | 37 to 12 deg at tt | 74 to 84 deg at tt |
+| Rz raised from 8 to 16 and 24 kOhm | 5.8 to 6.6 MHz | 40 and 36 deg at tt | 78 and 85 deg at tt |
+| T load at 21 kOhm with the 8 kOhm Rz (kept) | 4.9 MHz | 42 deg at tt, 37 deg at ff_085C | 68 deg at tt, 61 deg at ff_085C |
+
+A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (31 to 44 MHz in the review testbench). The plan's answer is an X pole near 15 MHz with gate poles three times higher, which would take roughly twice the follower and gate-follower current of this design, and the supply current is already 188 uA against 200 uA at tt. The row stands in signoff/pending with its lowest figure.
