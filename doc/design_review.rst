@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working concrete cases at the worst corner. A second reading of the plan later added three cases (S1 to S3). The table keeps each finding, how the design answers it, and the testbench or run that shows it. A finding whose part is not built yet says so. The figures that close a finding are in the README's table of results.
+The design plan (the SKIPT architecture) was reviewed before design by reviewers who had no part in it, working concrete cases at the worst corner. A second reading of the plan later added three cases (S1 to S3). The table keeps each finding, how the design answers it, and the testbench or run that shows it. A finding whose part is not built yet says so. The figures that close a finding are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +15,17 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R1
      - Flicker of the X devices and their replicas at 4 uA each, 16 to 40 um2, gives 1.8 to 2.8 nA at the input against 1.5 nA.
      - fatal
-     - Standby of 2 uA per device with the NMOS devices at 50 um2 and the PMOS devices at 25 um2, each with 10.8 kOhm under its source. The xnoise testbench (one device of each type at 2 uA) gives 0.67 nA (nfet) and 0.32 nA (pfet) of drain noise from 10 Hz to 100 kHz at tt, 1.05 nA for the four devices together, which corrects the plan's 0.8 nA flicker line upward. The 40 uA mirror under the follower pair was degenerated after the whole-circuit run showed it at 0.5 nA a device. The noise row reads 0.99 to 1.08 nA.
+     - Standby of 2 uA per device with the NMOS devices at 50 um2 and the PMOS devices at 25 um2, each with 10.8 kOhm under its source. The xnoise testbench (one device of each type at 2 uA) gives 0.67 nA (nfet) and 0.32 nA (pfet) of drain noise from 10 Hz to 100 kHz at tt, 1.05 nA for the four devices together, which corrects the plan's 0.8 nA flicker line upward. The 40 uA mirror under the follower pair was degenerated after the whole-circuit run showed it at 0.5 nA a device. The noise row reads 1.04 to 1.16 nA.
      - noise row at tt, ss_n20C and ss_085C; the xnoise testbench
    * - R2
      - The follower loop gain at XS is multiplied by (1 + Zt B/Rf), which leaves 35 to 45 degrees with the planned poles.
      - fatal
-     - Not closed. The gate nodes are buffered so that the gain node T is light, and an 8 kOhm resistor in series with Cz adds a zero to the transimpedance loop. With the follower crossover near 5 MHz the transimpedance term still costs about 27 degrees, and the row reads 37 to 46 degrees. The row stands in signoff/pending, and the design notes record the attempts.
+     - Not closed at one corner. The gate nodes are buffered so that the gain node T is light, an 8 kOhm resistor in series with Cz adds a zero to the transimpedance loop, and a bypass across the X devices' source resistors gives the follower loop a lead above 4 MHz. The row reads 60.1 to 67.9 degrees at four corners and 52.4 degrees at ff_085C_1v98, so it stands in signoff/pending. The design notes record the attempts.
      - pm_follower row at every corner, from the loop testbench (pending)
    * - R3
      - With two X-size devices on each gate and A_G of 10, a 18 MHz gate pole needs 570 uS of drive from a pair that gives 110 to 180 uS.
      - fatal
-     - Neither gate is driven by the pair. A deep n-well NMOS follower drives the PMOS gates and an NMOS follower drives the NMOS gates, each with its own current. The review testbench gives a follower gain of 19 to T, rx of 1.2 to 1.4 kOhm, an X pole of 5.8 to 6.5 MHz, below the plan's 15 MHz, and gate-node poles of 31 to 44 MHz.
+     - Neither gate is driven by the pair. A deep n-well NMOS follower drives the PMOS gates and an NMOS follower drives the NMOS gates, each with its own current. The review testbench gives a follower gain of 14.4 to 14.6 to T, rx of 1.6 to 1.8 kOhm from the degenerated X transconductance, an X pole of 4.5 to 5.1 MHz, below the plan's 15 MHz, and gate-node poles of 34 to 54 MHz.
      - review testbench (rx_ohm, x_pole_mhz, t_pole_mhz, gp_pole_mhz, gn_pole_mhz); idd row
    * - R4
      - At ff_085C_1v98 Rf and Cz are 12 % low and weak-inversion gm falls 16 %, leaving 52 to 56 degrees before extraction.
@@ -60,12 +60,12 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - R10
      - At REF = 0.5 V the N pair is not off, and its current moves with corner.
      - minor
-     - Its transconductance is counted at every corner. Its Y-side drain folds into the P pair's summing node, so it adds to the follower gain. The review testbench gives 0.28, 1.21 and 0.66 uA for the pair at ss_n20C_1v62, tt_027C_1v80 and ff_n20C_1v98, against 74 uA in the P pair.
+     - Its transconductance is counted at every corner. Its Y-side drain folds into the P pair's summing node, so it adds to the follower gain. The review testbench gives 0.28, 1.21 and 0.65 uA for the pair at ss_n20C_1v62, tt_027C_1v80 and ff_n20C_1v98, against 74 uA in the P pair.
      - review testbench (npair_ua); pm_follower and offset rows
    * - R11
      - At ss_085C_1v62 the loop gain at 50 kHz is about 31 dB, so a buffer at -25 dBc gives -56 dBc.
      - minor
-     - The buffer's own distortion was -55 to -57 dBc in its block runs, which are not kept. The thd row reads -66.7 dBc at ss_n20C_1v62 and -77.5 dBc at best.
+     - The buffer's own distortion was -55 to -57 dBc in its block runs, which are not kept. The thd row reads -67.4 dBc at ss_n20C_1v62 and -78.4 dBc at best.
      - thd and thd_60 rows
    * - S1
      - The pair's signal current drives both gate nodes, so the load is twice the planned gate capacitance and the pair needs 2.2 to 2.8 mS.

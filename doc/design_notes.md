@@ -4,7 +4,7 @@ These notes record the design failures met while the first cut of the SKIPT core
 
 ## Follower input pair transconductance
 
-The plan expected 1.1 mS from a P pair carrying 40 uA a side. The kit's pfet_01v8 in weak inversion gives only 17 to 20 per volt of gm/ID (a slope factor near 2.2), so 40 uA gives 0.61 mS at tt and 0.77 mS at ss_n20C, at any width from 400 um to 1600 um. A pair with 1.1 mS would need about 130 uA of tail current, and the supply current would pass 200 uA.
+The Budgets section of the SKIPT architecture expected 1.1 mS from a P pair carrying 40 uA a side. The kit's pfet_01v8 in weak inversion gives only 17 to 20 per volt of gm/ID (a slope factor near 2.2), so 40 uA gives 0.61 mS at tt and 0.77 mS at ss_n20C, at any width from 400 um to 1600 um. A pair with 1.1 mS would need about 130 uA of tail current, and the supply current would pass 200 uA.
 
 The fix is structural. Both X-device gates are driven through followers with their own current, so the pair drives only the small node T (56 fF), and the follower gain comes from the load at T rather than from the pair.
 
@@ -24,11 +24,11 @@ The first MOS bypass capacitors were written with the node on the drain and VSS 
 
 ## Follower mirror offset
 
-The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, where the loop lost its operating point. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode, with its degeneration, under a copy of the cascode), so the output node sits at the diode voltage. The dark row now reads -1.1 to 1.6 mV over the five corners in `signoff run`.
+The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, where the loop lost its operating point. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode, with its degeneration, under a copy of the cascode), so the output node sits at the diode voltage. The dark row now reads -1.5 to 1.6 mV over the five corners in `signoff run`.
 
 ## Input noise from the follower mirror
 
-The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA but raised the mirror pole enough to cost 5 degrees of follower margin, so the resistors were set to 2.5 kOhm. The noise row now reads 0.99 to 1.08 nA at the three noise corners in `signoff run`.
+The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA but raised the mirror pole enough to cost 5 degrees of follower margin, so the resistors were set to 2.5 kOhm. The noise row now reads 1.04 to 1.16 nA at the three noise corners in `signoff run`.
 
 ## Limit cycle after a full-scale step
 
@@ -36,20 +36,21 @@ The first whole-circuit step testbench showed OUT swinging between 0.29 V and 1.
 
 The resistor that loads T returned to T0, a replica of the standby level of T, which had a 16 pF bypass to hold it still. A full-scale step drove T 1 V low for about 100 ns, the resistor pulled T0 down by 0.5 V, and the 3 uA chain needed microseconds to restore it. While T0 was low, T sat low with it and the PMOS X device stayed on. The bypass was removed and the chain raised to 10 uA, so T0 has no memory and recovers at once.
 
-The X devices run in weak inversion, so a gate swing of a few hundred millivolts multiplied their current a hundredfold. The follower loop's crossover rose with the current and the loop oscillated while it was large. A 10.8 kOhm resistor now sits under each X device, each replica and their copies, which keeps the current near linear in the gate swing. It also reduced the X devices' share of the input noise.
+The X devices run in weak inversion, so a gate swing of a few hundred millivolts multiplied their current a hundredfold. The follower loop's crossover rose with the current and the loop oscillated while it was large. A 10.8 kOhm resistor now sits under each X device, each replica and their copies, which keeps the current near linear in the gate swing. It also reduced the X devices' share of the input noise. The capacitors later put across these resistors (see the next section) act only above about 4 MHz, and the step and settle testbenches still settle at all five corners with them.
 
 After both changes the step and settle testbenches settle at all five corners, and step_tt reads 0.748 V in `signoff run`.
 
 ## Follower margin with the transimpedance loop closed
 
-The follower margin was first tuned in a development deck that broke the loop at XS but also held FB at AC ground, so the transimpedance loop was open. It read 60 to 78 degrees. The loop testbench, which uses Tian's method with the other loops closed as the row requires, reads 37 to 46 degrees over the five corners. The difference is the factor (1 + Zt B/Rf) of the plan's Loops and poles section: the replica current returns to X through Z, the buffer and Rf, and at the follower crossover (about 5 MHz) it costs about 27 degrees.
+The follower margin was first tuned in a development deck that broke the loop at XS but also held FB at AC ground, so the transimpedance loop was open. It read 60 to 78 degrees. The loop testbench, which uses Tian's method with the other loops closed as the row requires, read 37 to 46 degrees over the five corners for the same circuit. The difference is the factor (1 + Zt B/Rf) of the Loops and poles section of the SKIPT architecture: the replica current returns to X through Z, the buffer and Rf, and at the follower crossover (about 5 MHz) it costs about 27 degrees.
 
-Three changes were tried against that testbench's measurement at tt and ff_085C_1v98:
+Four changes were tried against that testbench's measurement at tt and ff_085C_1v98:
 
 | attempt | follower crossover | follower margin | transimpedance margin |
 |---|---|---|---|
 | T load raised from 21 kOhm to 30, 45 and 70 kOhm | 6.2 to 10.3 MHz | 37 to 12 deg at tt | 74 to 84 deg at tt |
 | Rz raised from 8 to 16 and 24 kOhm | 5.8 to 6.6 MHz | 40 and 36 deg at tt | 78 and 85 deg at tt |
-| T load at 21 kOhm with the 8 kOhm Rz (kept) | 4.9 MHz | 42 deg at tt, 37 deg at ff_085C | 68 deg at tt, 61 deg at ff_085C |
+| T load at 21 kOhm with the 8 kOhm Rz | 4.9 MHz | 42 deg at tt, 37 deg at ff_085C | 68 deg at tt, 61 deg at ff_085C |
+| 3.5 pF across each X and replica source resistor, T load at 13 kOhm, Cz from 2.05 to 1.8 pF (kept) | 5 to 6 MHz | 61 deg at tt, 52 deg at ff_085C | 66 deg at tt, 61 deg at ff_085C |
 
-A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (31 to 44 MHz in the review testbench). The plan's answer is an X pole near 15 MHz with gate poles three times higher, which would take roughly twice the follower and gate-follower current of this design, and the supply current is already 188 uA against 200 uA at tt. The row stands in signoff/pending with its lowest figure.
+A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (34 to 54 MHz in the review testbench). The kept change gives the X stage a lead instead: above about 4 MHz the capacitors take the source resistors out, so the X transconductance rises by half where the follower loop crosses over. It lowered the closed-loop bandwidth, which the smaller Cz restored (2.24 MHz at ss_085C_1v62). With it the follower row reads 60.1 to 67.9 degrees at four corners in `signoff run` and 52.4 degrees at ff_085C_1v98, so the row stands in signoff/pending. The architecture's answer, an X pole near 15 MHz with gate poles three times higher, would take roughly twice the follower and gate-follower current, and the supply current is already 188 uA against 200 uA at tt.
