@@ -13,11 +13,11 @@ XM3 PBT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 XM4 PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/40 of the tail, deep weak inversion like it
 
 * NMOS cascode line
-XM5 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak device, VGS about 0.15 V above the unit sinks
+XM5 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long weak device, about 0.35 V above the sink gates
 XM6 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 
 * PMOS cascode line
-XM7 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/10 the cascode density, so the X devices keep about 0.15 V
+XM7 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/10 the cascode density, leaves the Z replica cascode 0.12 V at full scale at ss_085C
 XM8 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 
 * buffer bias current

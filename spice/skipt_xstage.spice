@@ -5,7 +5,7 @@
 * T0 carries no bypass on purpose: a large capacitor there stores the swing of a full-scale
 * step and holds the follower in a limit cycle for microseconds.
 XR1 T T0 VSS sky130_fd_pr__res_high_po w=0.35 l=12 $ 13 kOhm, with the chain 17 kOhm sets the follower gain
-XM1 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nf=2 $ 10 uA keeps T0 within 100 mV while R1 pulls 50 uA
+XM1 T0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=5.8 as=5.8 pd=42.32 ps=42.32 nf=2 $ 10 uA, so T0 recovers at once after a step has pulled it
 XM2 T0 T0 P1 P1 sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=3.625 as=3.625 pd=26.16 ps=26.16 nf=2 $ XM5 density at 10 uA, own deep n-well
 XM3 P1 P1 S3 VDD sky130_fd_pr__pfet_01v8 w=250 l=0.5 ad=36.25 as=36.25 pd=260 ps=260 nf=10 $ XM15 density at 10 uA
 XR3 VDD S3 VSS sky130_fd_pr__res_high_po w=0.35 l=1.2 $ 2.3 kOhm, the 23 mV of XR15

@@ -54,3 +54,7 @@ Four changes were tried against that testbench's measurement at tt and ff_085C_1
 | 3.5 pF across each X and replica source resistor, T load at 13 kOhm, Cz from 2.05 to 1.8 pF (kept) | 5 to 6 MHz | 61 deg at tt, 52 deg at ff_085C | 66 deg at tt, 61 deg at ff_085C |
 
 A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (34 to 54 MHz in the review testbench). The kept change gives the X stage a lead instead: above about 4 MHz the capacitors take the source resistors out, so the X transconductance rises by half where the follower loop crosses over. It lowered the closed-loop bandwidth, which the smaller Cz restored (2.24 MHz at ss_085C_1v62). With it the follower row reads 60.1 to 67.9 degrees at four corners in `signoff run` and 52.4 degrees at ff_085C_1v98, so the row stands in signoff/pending. The architecture's answer, an X pole near 15 MHz with gate poles three times higher, would take roughly twice the follower and gate-follower current, and the supply current is already 188 uA against 200 uA at tt.
+
+## PMOS X device headroom
+
+The PMOS cascode line VCP comes from a single weak diode. It leaves the Z replica's cascode 0.12 V at full scale at ss_085C_1v62, but at every corner it also leaves the PMOS X device and its replica only 30 to 55 mV from source to drain, which is below weak-inversion saturation. Their currents still match, because the cascodes hold both drains within 6 mV of each other, and every row that depends on the match is met. A VCP generator that tracks the headroom would give the X device its saturation back. It is not built yet and stands in signoff/pending.
