@@ -17,7 +17,7 @@ XXST VDD VSS IBIAS PB VCN VCP T IN GP GN skipt_xstage
 XZM VDD VSS VCN VCP GP GN Z skipt_zmirror
 XBUF VDD VSS IBUF Z OS OUT skipt_buffer
 XRF FB IN VSS skipt_rf
-XCZ ZC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, fc = 1/(2 pi Rf Cz) near 2.7 MHz with the Z parasitics
+XCZ ZC VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, fc = 1/(2 pi Rf Cz) near 3 MHz with the Z parasitics
 XRZ Z ZC VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 8 kOhm zero near 10 MHz lifts the transimpedance margin
 
 * estimated wire loads, removed once the core is drawn and extracted
