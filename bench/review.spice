@@ -66,8 +66,8 @@ if a_t > 1e98 or a_gp > 1e98 or a_gn > 1e98 or t_pole > 1e98 or gp_pole > 1e98 o
 else
   let gm_p = $gm_p_op
   let gm_n = $gm_n_op
-  let degeneration_p = 1 + gm_p*10.8e3
-  let degeneration_n = 1 + gm_n*10.8e3
+  let degeneration_p = 1 + gm_p*20.6e3
+  let degeneration_n = 1 + gm_n*20.6e3
   let rx_ohm = 1/(a_gp*gm_p/degeneration_p + a_gn*gm_n/degeneration_n)
   let x_pole_mhz = 1/(2*pi*rx_ohm*20p)/1e6
   let a_g_t = a_t

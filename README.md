@@ -12,7 +12,7 @@ SKIPT is the photocurrent front end of a wrist-worn PPG and SpO2 receiver on SKY
  detector 20 pF || 10 MOhm to VSS        IBIAS -> bias -> every block
 ```
 
-The follower compares X with REF and drives the node T. A deep n-well source follower carries T to the PMOS X gate (GP). The NMOS X gate (GN) is the source of a follower from a fixed gate voltage, whose current is four times a copy of the PMOS X current, so an NMOS translinear loop referred to VSS sets the product of the two X currents and the follower loop makes them equal at standby (2.1 uA each at tt). Replicas of both X devices copy the X current onto Z, where Cz with a series 8 kOhm resistor sets the transimpedance loop, and a class-AB buffer drives OUT from Z. Each X device and replica has a 10.8 kOhm source resistor, bypassed above 4 MHz, which keeps full-scale steps free of limit cycles while the follower loop keeps a lead at its crossover.
+The follower compares X with REF and drives the node T. A deep n-well source follower carries T to the PMOS X gate (GP). The NMOS X gate (GN) is the source of a follower from a fixed gate voltage, whose current is four times a copy of the PMOS X current, so an NMOS translinear loop referred to VSS sets the product of the two X currents and the follower loop makes them equal at standby (2.1 uA each at tt). Replicas of both X devices copy the X current onto Z, where Cz with a series 8 kOhm resistor sets the transimpedance loop, and a class-AB buffer drives OUT from Z. Each X device and replica has a 20.6 kOhm source resistor, bypassed above 3 MHz, which keeps full-scale steps free of limit cycles while the follower loop keeps a lead at its crossover.
 
 ## Blocks
 
@@ -43,39 +43,39 @@ Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 r
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. "Worst" is the corner that comes closest to the limit. The follower margin misses its limit and stands in signoff/pending.
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. "Worst" is the corner that comes closest to the limit. Every row that is built is met, and the model row waits for the model.
 
 | row | limit | worst | corner | range over corners |
 |---|---|---|---|---|
-| closed-loop bandwidth (bw) | at least 2 MHz | 2.24 MHz | ss_085C_1v62 | 2.24 to 4.25 MHz |
-| transimpedance loop margin (pm) | at least 55 deg | 60.8 deg | ff_085C_1v98 | 60.8 to 70.2 deg |
-| follower loop margin (pm_follower) | at least 55 deg | 52.4 deg, missed | ff_085C_1v98 | 52.4 to 67.9 deg, the other four corners 60.1 or more |
-| buffer loop margin (pm_buffer) | at least 55 deg | 65.3 deg | ss_n20C_1v62 | 65.3 to 68.8 deg |
-| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -67.4 dBc | ss_n20C_1v62 | -78.4 to -67.4 dBc |
-| deviation from best-fit line (inl) | at most 0.5 % FS | 0.065 % | ss_085C_1v62 | 0.0045 to 0.065 % |
-| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.16 nA | tt_027C_1v80 | 1.04 to 1.16 nA (tt and slow corners) |
-| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 9.9 mV | tt_027C_1v80 | mean less and plus 3 sigma -9.3 and 9.9 mV |
-| supply current, dark (idd) | at most 200 uA | 188.4 uA | tt_027C_1v80 | tt only |
-| full-scale step (step_tt) | 0.735 to 0.765 V | 0.748 V | tt_027C_1v80 | tt only |
-| gain against the corner's own Rf (gain) | -2 to 2 % | -0.36 % | ss_n20C_1v62 | -0.36 to -0.17 % |
-| dark output less reference (dark) | -25 to 25 mV | 1.63 mV | ss_085C_1v62 | -1.54 to 1.63 mV |
-| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.2 kOhm | ff_n20C_1v98 | 25.2 to 34.5 kOhm |
-| start-up error after a supply ramp (startup) | at most 25 mV | 1.63 mV | ss_085C_1v62 | 0.10 to 1.63 mV |
+| closed-loop bandwidth (bw) | at least 2 MHz | 2.14 MHz | ss_n20C_1v62 | 2.14 to 4.47 MHz |
+| transimpedance loop margin (pm) | at least 55 deg | 57.9 deg | ff_n20C_1v98 | 57.9 to 66.7 deg |
+| follower loop margin (pm_follower) | at least 55 deg | 56.8 deg | ff_085C_1v98 | 56.8 to 77.1 deg |
+| buffer loop margin (pm_buffer) | at least 55 deg | 63.4 deg | ff_n20C_1v98 | 63.4 to 67.2 deg |
+| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -66.7 dBc | ss_085C_1v62 | -79.6 to -66.7 dBc |
+| deviation from best-fit line (inl) | at most 0.5 % FS | 0.092 % | ss_085C_1v62 | 0.0061 to 0.092 % |
+| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.14 nA | ss_n20C_1v62 | 0.95 to 1.14 nA (tt and slow corners) |
+| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 10.9 mV | tt_027C_1v80 | mean less and plus 3 sigma -10.9 and 8.9 mV |
+| supply current, dark (idd) | at most 200 uA | 190.8 uA | tt_027C_1v80 | tt only |
+| full-scale step (step_tt) | 0.735 to 0.765 V | 0.747 V | tt_027C_1v80 | tt only |
+| gain against the corner's own Rf (gain) | -2 to 2 % | -0.46 % | ss_n20C_1v62 | -0.46 to -0.24 % |
+| dark output less reference (dark) | -25 to 25 mV | -2.88 mV | ff_n20C_1v98 | -2.88 to 0.69 mV |
+| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.2 kOhm | ff_n20C_1v98 | 25.2 to 34.3 kOhm |
+| start-up error after a supply ramp (startup) | at most 25 mV | 2.88 mV | ff_n20C_1v98 | 0.61 to 2.88 mV |
 | model against transistors (model_bw) | at most 10 % | not measured | | the model is not built yet |
-| THD stretch goal (thd_60) | at most -60 dBc | -67.4 dBc | ss_n20C_1v62 | stretch |
-| settling to 0.1 % after 20 uA (settle) | at most 5 us | 1.42 us | ss_n20C_1v62 | stretch, 0.82 to 1.42 us |
+| THD stretch goal (thd_60) | at most -60 dBc | -66.7 dBc | ss_085C_1v62 | stretch |
+| settling to 0.1 % after 20 uA (settle) | at most 5 us | 1.94 us | ss_n20C_1v62 | stretch, 1.05 to 1.94 us |
 
 The operating figures that the design review asked for come from `make review`, which runs the review and xnoise testbenches on the schematic at three corners.
 
 | figure | tt_027C_1v80 | ss_n20C_1v62 | ff_n20C_1v98 |
 |---|---|---|---|
-| X standby, PMOS and NMOS (uA) | 2.14, 2.14 | 1.91, 1.91 | 2.28, 2.28 |
-| buffer output standby, PMOS and NMOS (uA) | 19.1, 19.0 | 14.9, 14.9 | 20.4, 20.4 |
-| N pair current at REF = 0.5 V (uA), its gm per device (uS) | 1.21, 14.7 | 0.28, 4.1 | 0.65, 9.4 |
-| P pair current (uA), its gm per device (uS) | 73.8, 633 | 64.5, 622 | 74.4, 729 |
-| follower gain to T at 2 MHz | 14.4 | 14.5 | 14.6 |
-| X resistance rx (Ohm) and X pole with 20 pF (MHz), from the degenerated gm | 1770, 4.5 | 1740, 4.6 | 1570, 5.1 |
-| poles of XS to T, to GP and to GN (MHz) | 38, 34, 44 | 41, 34, 49 | 46, 40, 54 |
+| X standby, PMOS and NMOS (uA) | 2.11, 2.11 | 1.86, 1.86 | 2.19, 2.19 |
+| buffer output standby, PMOS and NMOS (uA) | 19.0, 19.0 | 14.8, 14.9 | 20.3, 20.4 |
+| N pair current at REF = 0.5 V (uA), its gm per device (uS) | 1.20, 14.5 | 0.27, 4.0 | 0.64, 9.3 |
+| P pair current (uA), its gm per device (uS) | 73.8, 633 | 64.6, 622 | 74.5, 729 |
+| follower gain to T at 2 MHz | 22.4 | 23.1 | 22.7 |
+| X resistance rx (Ohm) and X pole with 20 pF (MHz), from the degenerated gm | 1660, 4.8 | 1680, 4.7 | 1610, 4.9 |
+| poles of XS to T, to GP and to GN (MHz) | 36, 32, 48 | 38, 32, 57 | 43, 38, 62 |
 | drain noise of one X device, nfet and pfet at 2 uA (nA rms) | 0.67, 0.32 | 0.70, 0.30 | 0.71, 0.34 |
 | four X devices and replicas together (nA rms) | 1.05 | 1.08 | 1.11 |
 
@@ -112,6 +112,6 @@ make test
 | bench/review.spice | standby and pair currents, rx, gate-node poles |
 | bench/xnoise.spice | drain noise of one X device of each type at standby |
 
-The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. A planted circuit fault (`tests/faults/zmirror_half_replica.patch`) halves the NMOS Z replica and must fail the dark row, which signoff checks on every run.
+The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run. One drops a segment of Rf and must fail step_tt, and it does. The other halves the NMOS Z replica and should fail the dark row, but the source resistors hold its effect to 15 to 24 mV, so it is not caught and stands in signoff/pending as a listed miss.
 
 The design choices and the failures met on the way are in doc/design_notes.md, and the review findings with the testbench that covers each are in doc/design_review.rst.

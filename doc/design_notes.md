@@ -24,11 +24,11 @@ The first MOS bypass capacitors were written with the node on the drain and VSS 
 
 ## Follower mirror offset
 
-The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, where the loop lost its operating point. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode, with its degeneration, under a copy of the cascode), so the output node sits at the diode voltage. The dark row now reads -1.5 to 1.6 mV over the five corners in `signoff run`.
+The NMOS mirror under the P pair ran its output device at 0.27 V against 0.6 V on its diode, so it sank 1.8 uA less than the diode and X sat 11 mV below the reference at tt. Stacking a matched diode on the mirror input to lift the output node took the XS-side pair device out of saturation at ss_085C_1v62, where the loop lost its operating point. The fold cascode's gate is now biased by its own replica stack (a copy of the mirror diode, with its degeneration, under a copy of the cascode), so the output node sits at the diode voltage. The dark row now reads -2.9 to 0.7 mV over the five corners in `signoff run`.
 
 ## Input noise from the follower mirror
 
-The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA but raised the mirror pole enough to cost 5 degrees of follower margin, so the resistors were set to 2.5 kOhm. The noise row now reads 1.04 to 1.16 nA at the three noise corners in `signoff run`.
+The first whole-circuit .noise read 1.41 nA at tt against the 1.5 nA limit. Apart from the X devices and their replicas, the largest terms were the two 40 uA mirror devices under the P pair (0.49 nA each, flicker). A 5 kOhm degeneration resistor under each cut them to 0.1 nA but raised the mirror pole enough to cost 5 degrees of follower margin, so the resistors were set to 2.5 kOhm. The noise row now reads 0.95 to 1.14 nA at the three noise corners in `signoff run`.
 
 ## Limit cycle after a full-scale step
 
@@ -36,25 +36,26 @@ The first whole-circuit step testbench showed OUT swinging between 0.29 V and 1.
 
 The resistor that loads T returned to T0, a replica of the standby level of T, which had a 16 pF bypass to hold it still. A full-scale step drove T 1 V low for about 100 ns, the resistor pulled T0 down by 0.5 V, and the 3 uA chain needed microseconds to restore it. While T0 was low, T sat low with it and the PMOS X device stayed on. The bypass was removed and the chain raised to 10 uA, so T0 has no memory and recovers at once.
 
-The X devices run in weak inversion, so a gate swing of a few hundred millivolts multiplied their current a hundredfold. The follower loop's crossover rose with the current and the loop oscillated while it was large. A 10.8 kOhm resistor now sits under each X device, each replica and their copies, which keeps the current near linear in the gate swing. It also reduced the X devices' share of the input noise. The capacitors later put across these resistors (see the next section) act only above about 4 MHz, and the step and settle testbenches still settle at all five corners with them.
+The X devices run in weak inversion, so a gate swing of a few hundred millivolts multiplied their current a hundredfold. The follower loop's crossover rose with the current and the loop oscillated while it was large. A 10.8 kOhm resistor under each X device, each replica and their copies kept the current near linear in the gate swing, and it also reduced the X devices' share of the input noise. The resistors are now 20.6 kOhm with capacitors across them that act only above about 3 MHz (see the next section), and the step and settle testbenches settle at all five corners with them.
 
-After both changes the step and settle testbenches settle at all five corners, and step_tt reads 0.748 V in `signoff run`.
+After both changes the step and settle testbenches settle at all five corners, and step_tt reads 0.747 V in `signoff run`.
 
 ## Follower margin with the transimpedance loop closed
 
 The follower margin was first tuned in a development deck that broke the loop at XS but also held FB at AC ground, so the transimpedance loop was open. It read 60 to 78 degrees. The loop testbench, which uses Tian's method with the other loops closed as the row requires, read 37 to 46 degrees over the five corners for the same circuit. The difference is the factor (1 + Zt B/Rf) of the Loops and poles section of the SKIPT architecture: the replica current returns to X through Z, the buffer and Rf, and at the follower crossover (about 5 MHz) it costs about 27 degrees.
 
-Four changes were tried against that testbench's measurement at tt and ff_085C_1v98:
+Five changes were tried against that testbench's measurement, each at tt and at the worst corner:
 
 | attempt | follower crossover | follower margin | transimpedance margin |
 |---|---|---|---|
 | T load raised from 21 kOhm to 30, 45 and 70 kOhm | 6.2 to 10.3 MHz | 37 to 12 deg at tt | 74 to 84 deg at tt |
 | Rz raised from 8 to 16 and 24 kOhm | 5.8 to 6.6 MHz | 40 and 36 deg at tt | 78 and 85 deg at tt |
 | T load at 21 kOhm with the 8 kOhm Rz | 4.9 MHz | 42 deg at tt, 37 deg at ff_085C | 68 deg at tt, 61 deg at ff_085C |
-| 3.5 pF across each X and replica source resistor, T load at 13 kOhm, Cz from 2.05 to 1.8 pF (kept) | 5 to 6 MHz | 61 deg at tt, 52 deg at ff_085C | 66 deg at tt, 61 deg at ff_085C |
+| 3.5 pF across each 10.8 kOhm X source resistor, T load 13 kOhm, Cz 1.8 pF | 5 to 6 MHz | 61 deg at tt, 52 deg at ff_085C | 66 deg at tt, 61 deg at ff_085C |
+| source resistors doubled to 20.6 kOhm with 2.5 pF across them, T load 25 kOhm, Cz 1.46 pF (kept) | 5 to 7 MHz | 69 deg at tt, 57 deg at ff_085C | 62 deg at tt, 58 deg at ff_n20C |
 
-A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (34 to 54 MHz in the review testbench). The kept change gives the X stage a lead instead: above about 4 MHz the capacitors take the source resistors out, so the X transconductance rises by half where the follower loop crosses over. It lowered the closed-loop bandwidth, which the smaller Cz restored (2.24 MHz at ss_085C_1v62). With it the follower row reads 60.1 to 67.9 degrees at four corners in `signoff run` and 52.4 degrees at ff_085C_1v98, so the row stands in signoff/pending. The architecture's answer, an X pole near 15 MHz with gate poles three times higher, would take roughly twice the follower and gate-follower current, and the supply current is already 188 uA against 200 uA at tt.
+A higher follower crossover cuts the transimpedance term but meets the poles at T and at the two gate nodes (32 to 62 MHz in the review testbench). The kept change gives the X stage a lead instead: above about 3 MHz the capacitors take the source resistors out, so the X transconductance doubles where the follower loop crosses over. The lead lowered the closed-loop bandwidth, which the smaller Cz restored. In `signoff run` the follower row now reads 56.8 to 77.1 degrees, the transimpedance row 57.9 to 66.7 degrees and the bandwidth row 2.14 to 4.47 MHz. All three are met but with little margin for the extracted layout, where the architecture's answer (an X pole near 15 MHz with gate poles three times higher) would take roughly twice the follower and gate-follower current.
 
 ## PMOS X device headroom
 
-The PMOS cascode line VCP comes from a single weak diode. It leaves the Z replica's cascode 0.12 V at full scale at ss_085C_1v62, but at every corner it also leaves the PMOS X device and its replica only 30 to 55 mV from source to drain, which is below weak-inversion saturation. Their currents still match, because the cascodes hold both drains within 6 mV of each other, and every row that depends on the match is met. A VCP generator that tracks the headroom would give the X device its saturation back. It is not built yet and stands in signoff/pending.
+The PMOS cascode line VCP comes from a single weak diode. It leaves the Z replica's cascode 0.12 V at full scale at ss_085C_1v62, but at every corner it also leaves the PMOS X device and its replica only 10 to 35 mV from source to drain (with 41 mV on the source resistor), which is below weak-inversion saturation. Their currents still match, because the cascodes hold both drains within 6 mV of each other, and every row that depends on the match is met. A VCP generator that tracks the headroom would give the X device its saturation back. It is not built yet and stands in signoff/pending.
