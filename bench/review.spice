@@ -26,8 +26,14 @@ let npair_gm_us = (@m.xcore.xfol.xm9.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xfo
 let ppair_gm_us = (@m.xcore.xfol.xm2.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xfol.xm3.msky130_fd_pr__pfet_01v8[gm])*1e6/2
 let gm_p = @m.xcore.xxst.xm15.msky130_fd_pr__pfet_01v8[gm]
 let gm_n = @m.xcore.xxst.xm17.msky130_fd_pr__nfet_01v8[gm]
+
+* Take each source resistor from its drop, so the figure follows the netlist
+let rs_p = (v(vdd) - v(xcore.xxst.s15))/@m.xcore.xxst.xm15.msky130_fd_pr__pfet_01v8[id]
+let rs_n = v(xcore.xxst.s17)/@m.xcore.xxst.xm17.msky130_fd_pr__nfet_01v8[id]
 set gm_p_op = $&gm_p
 set gm_n_op = $&gm_n
+set rs_p_op = $&rs_p
+set rs_n_op = $&rs_n
 echo x_standby_p_ua = $&x_standby_p_ua
 echo x_standby_n_ua = $&x_standby_n_ua
 echo buffer_standby_p_ua = $&buffer_standby_p_ua
@@ -38,7 +44,6 @@ echo ppair_ua = $&ppair_ua
 echo ppair_gm_us = $&ppair_gm_us
 
 * Gate transfers of the open follower, from XS to T and to both X gates
-* The source resistors under the X devices divide their transconductance by 1 + gm R.
 alter vxs acmag = 1
 ac dec 20 10k 1g
 let to_t = mag(v(xcore.t)/v(xs))
@@ -66,8 +71,12 @@ if a_t > 1e98 or a_gp > 1e98 or a_gn > 1e98 or t_pole > 1e98 or gp_pole > 1e98 o
 else
   let gm_p = $gm_p_op
   let gm_n = $gm_n_op
-  let degeneration_p = 1 + gm_p*20.6e3
-  let degeneration_n = 1 + gm_n*20.6e3
+  let rs_p = $rs_p_op
+  let rs_n = $rs_n_op
+
+  * The source resistors divide the X transconductance by 1 + gm R below their bypass corner
+  let degeneration_p = 1 + gm_p*rs_p
+  let degeneration_n = 1 + gm_n*rs_n
   let rx_ohm = 1/(a_gp*gm_p/degeneration_p + a_gn*gm_n/degeneration_n)
   let x_pole_mhz = 1/(2*pi*rx_ohm*20p)/1e6
   let a_g_t = a_t
