@@ -1,15 +1,9 @@
 * SKIPT testbench fixture
 
-* Models and leaf blocks for a run by hand
-* signoff drops these lines and supplies the corner's models and its own copies of the blocks.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/skipt_bias.spice
-.include ../spice/skipt_follower.spice
-.include ../spice/skipt_xstage.spice
-.include ../spice/skipt_zmirror.spice
-.include ../spice/skipt_buffer.spice
+* The kit's models and the leaf blocks are not included here. signoff supplies both for the
+* corner it runs, so every run goes through it (make sim BENCH=dc CORNER=tt_027C_1v80).
 
-* Defaults for a run by hand
+* Defaults, which signoff overrides
 .param vdd=1.8
 .param supply_start=1 supply_rise=10n
 

@@ -2,9 +2,11 @@ SKIPT operating points of the design review
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
+.include ../spice/skipt_wire_loads.spice
 
 * Core with the follower loop opened at XS, the other loops closed
 Xcore vdd 0 ibias ref in xs out out out skipt_core
+Xloads xcore.t xcore.gp xcore.gn xcore.z in out 0 skipt_wire_loads
 Idet in 0 dc 0
 Lxs in xs 1g
 Cxs xs xsac 1

@@ -20,11 +20,4 @@ XRF FB IN VSS skipt_rf
 XCZ ZC VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.46 pF, fc = 1/(2 pi Rf Cz) near 3 MHz with the Z parasitics
 XRZ Z ZC VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ 8 kOhm zero near 10 MHz lifts the transimpedance margin
 
-* estimated wire loads, removed once the core is drawn and extracted
-CWT T VSS 10f
-CWGP GP VSS 20f
-CWGN GN VSS 20f
-CWZ Z VSS 30f
-CWIN IN VSS 50f
-CWOUT OUT VSS 50f
 .ends skipt_core
