@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review clean
+.PHONY: venv test sim table review crossings clean
 
 venv: build/venv/installed
 
@@ -54,6 +54,34 @@ table: venv
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) -j 2 --out $(TABLE_OUT) || status=$$?; \
 	echo; \
 	if [ -f $(TABLE_OUT)/spec/table.md ]; then cat $(TABLE_OUT)/spec/table.md; fi; \
+	exit $$status
+
+# Run each block's shortest testbenches at the crossings of the ranges, outside CI
+CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml
+CROSSINGS := ss_085C_1v62_rlow ss_n20C_1v62_rlow ff_085C_1v62_rhigh sf_027C_1v80 fs_027C_1v80
+CROSSING_BENCHES := startup dc step ac loop
+
+crossings: venv
+	@status=0; \
+	{ echo "# SKIPT at the crossings"; echo; \
+	  echo "Written by \`make crossings\`, which runs \`signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner CORNER\` on the schematic at each corner below. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected."; echo; \
+	} > build/crossings.md; \
+	for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  { echo "## $$corner"; echo; \
+	    if [ -f build/crossings/$$corner/spec/table.md ]; then cat build/crossings/$$corner/spec/table.md; \
+	    else echo "The run left no table, so every row at this corner counts as failed."; fi; echo; \
+	    for bench in $(CROSSING_BENCHES); do \
+	      log=build/crossings/$$corner/spec/$$bench/$$corner/run.log; \
+	      echo "Figures printed by the $$bench testbench:"; echo; echo '```'; \
+	      if [ -f $$log ]; then grep -E '^[a-z_0-9]+ = ' $$log | tr '\n' ' ' | fold -s -w 100; echo; \
+	      else echo "no run log, so the testbench did not run"; fi; \
+	      echo '```'; echo; \
+	    done; } >> build/crossings.md; \
+	done; \
+	cp build/crossings.md doc/crossings.md; \
+	echo "crossings: wrote doc/crossings.md"; \
 	exit $$status
 
 clean:
