@@ -1,5 +1,5 @@
 * SKIPT bias distribution
-.subckt skipt_bias VDD VSS IBIAS PB PBT VCN VCP IBUF
+.subckt skipt_bias VDD VSS IBIAS PB PBT VCN IBUF
 
 * reference diode, gate is the NB line
 XM0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA at 4 um/uA, the density of every NB sink
@@ -16,16 +16,11 @@ XM4 PBT PBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 XM5 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long weak device, about 0.35 V above the sink gates
 XM6 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 
-* PMOS cascode line
-XM7 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/10 the cascode density, leaves the Z replica cascode 0.12 V at full scale at ss_085C
-XM8 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
-
 * buffer bias current
 XM9 IBUF PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA
 
 * line bypass
 XC1 VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF, cascode gates must not follow their sources
-XC2 VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF
 XC3 VDD PBT VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF, tail gate against the SP swing
 XC4 VSS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF
 .ends skipt_bias

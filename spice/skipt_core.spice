@@ -11,7 +11,7 @@ XR6 N5 B VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 .ends skipt_rf
 
 .subckt skipt_core VDD VSS IBIAS REF IN XS OUT OS FB
-XBIAS VDD VSS IBIAS PB PBT VCN VCP IBUF skipt_bias
+XBIAS VDD VSS IBIAS PB PBT VCN IBUF skipt_bias
 XFOL VDD VSS IBIAS PB PBT REF XS T skipt_follower
 XXST VDD VSS IBIAS PB VCN VCP T IN GP GN skipt_xstage
 XZM VDD VSS VCN VCP GP GN Z skipt_zmirror

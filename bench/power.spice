@@ -1,0 +1,58 @@
+SKIPT supply current by block
+
+.include fixture.spice
+.include ../spice/skipt_core.spice
+.include ../spice/skipt_wire_loads.spice
+.include ../spice/skipt_tia.spice
+
+* Amplifier as the other testbenches run it, on its own supply ammeter
+Vtia vdd vdd_tia 0
+Xtia vdd_tia 0 ibias ref in out skipt_tia
+Idet in 0 dc 0
+
+* Second copy with each block on its own supply
+* It repeats the connections of skipt_core, so rest_ua below shows when the two differ.
+Vbias vdd vdd_bias 0
+Vfollower vdd vdd_follower 0
+Vxstage vdd vdd_xstage 0
+Vzmirror vdd vdd_zmirror 0
+Vbuffer vdd vdd_buffer 0
+Ibias2 vdd ibias2 5u
+Rbias2 vdd ibias2 10meg
+XBIAS vdd_bias 0 ibias2 pb pbt vcn ibuf skipt_bias
+XFOL vdd_follower 0 ibias2 pb pbt ref in2 t skipt_follower
+XXST vdd_xstage 0 ibias2 pb vcn vcp t in2 gp gn skipt_xstage
+XZM vdd_zmirror 0 vcn vcp gp gn z skipt_zmirror
+XBUF vdd_buffer 0 ibuf z out2 out2 skipt_buffer
+XRF out2 in2 0 skipt_rf
+XCZ zc 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRZ z zc 0 sky130_fd_pr__res_high_po w=0.35 l=8
+Xloads t gp gn z in2 out2 0 skipt_wire_loads
+Cdet2 in2 0 20p
+Rdet2 in2 0 10meg
+Cload2 out2 refsrc 10p
+Rload2 out2 refsrc 20k
+
+.control
+set num_threads=1
+op
+
+* Print each block's share and the branches that dominate it
+* The fixture's 5 uA bias source also runs from the supply.
+let total_ua = vtia#branch*1e6 + 5
+let bias_ua = vbias#branch*1e6
+let follower_ua = vfollower#branch*1e6
+let xstage_ua = vxstage#branch*1e6
+let zmirror_ua = vzmirror#branch*1e6
+let buffer_ua = vbuffer#branch*1e6
+let blocks_ua = bias_ua + follower_ua + xstage_ua + zmirror_ua + buffer_ua + 5
+let rest_ua = total_ua - blocks_ua
+echo total_ua = $&total_ua
+echo ibias_ua = 5
+echo bias_ua = $&bias_ua
+echo follower_ua = $&follower_ua
+echo xstage_ua = $&xstage_ua
+echo zmirror_ua = $&zmirror_ua
+echo buffer_ua = $&buffer_ua
+echo rest_ua = $&rest_ua
+.endc

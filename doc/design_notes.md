@@ -58,4 +58,51 @@ A higher follower crossover cuts the transimpedance term but meets the poles at 
 
 ## PMOS X device headroom
 
-The PMOS cascode line VCP comes from a single weak diode. It leaves the Z replica's cascode 0.12 V at full scale at ss_085C_1v62, but at every corner it also leaves the PMOS X device and its replica only 10 to 35 mV from source to drain (with 41 mV on the source resistor), which is below weak-inversion saturation. Their currents still match, because the cascodes hold both drains within 6 mV of each other, and every row that depends on the match is met. A VCP generator that tracks the headroom would give the X device its saturation back. It is not built yet and stands in signoff/pending.
+The PMOS cascode line VCP first came from a single weak diode in the bias block. It left the PMOS X device and its Z replica only 10 to 35 mV from source to drain at every corner, so both ran in triode. Their currents still matched, because the cascodes held both drains within 6 mV of each other, but in triode their transconductance was half of what the sizes assumed.
+
+VCP is now made in the X stage from GP. The 8 uA GP sink returns through a 25 kOhm resistor from GP to VCP, so the cascode gates sit 0.2 V below the X gate and XP and ZP follow it. XM15 and XM1 keep 0.12 to 0.14 V in the dark at every corner. The review testbench prints the lowest figures over 0 to 25 uA:
+
+| corner | PMOS X and replica, VSD (mV) | NMOS X and replica, VDS (mV) | PMOS cascodes, VSD (mV) | NMOS cascodes, VDS (mV) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 124 | 259 | 336 | 189 |
+| ss_n20C_1v62 | 127 | 227 | 65 | 219 |
+| ss_085C_1v62 | 104 | 299 | 33 | 145 |
+| ff_n20C_1v98 | 114 | 226 | 659 | 225 |
+| ff_085C_1v98 | 115 | 297 | 615 | 154 |
+
+At ss_085C_1v62 and full scale, Z reaches 1.43 V, which leaves 0.19 V from VDD for the replica source resistor (54 mV), XM1 and XM2. XM1 keeps 104 mV, and XM2 is left 33 mV against its saturation voltage of 86 mV, so the replica cascode is in triode there. The replica then carries 1.2 % less than the X device (0.9 mV at OUT). A saturated XM2 and 0.1 V on XM1 together need about 0.22 V, so this case can only close with less source-resistor drop or less buffer offset at Z.
+
+Because the X devices are now saturated, the follower loop gain rose by about two. The T load was cut from 25 kOhm to 3.1 kOhm and the PMOS bypass capacitors from 2.5 pF to 1.25 pF to restore the follower margin.
+
+## Full-scale edges limited by the X current
+
+The step testbench, extended to step back to the dark, showed OUT overshooting by 50 % on the 25 uA edge and by 31 % on the edge back at tt_027C_1v80, with IN dipping to 0.29 V. Runs that remove one suspect at a time (development decks at tt_027C_1v80, rise and fall overshoot) located the cause:
+
+| change | rise | fall | IN lowest |
+|---|---|---|---|
+| none | 50.0 % | 31.1 % | 0.290 V |
+| GP sink raised from 8 to 32 uA | 50.1 % | 32.2 % | 0.292 V |
+| X and replica source resistors cut to 1 kOhm | 53.2 % | 15.3 % | 0.415 V |
+| X and replica cascodes shorted | 3.7 % | 26.6 % | 0.481 V |
+
+The gate-follower slew does not set the edge. The fixed cascode gate does: XP stays near VCP plus the cascode VSG, so S15 can fall only by the small VSD of XM15 before the current stops, which caps the PMOS X device at about 2.6 uA. The detector capacitance supplies the rest of the 25 uA, IN sags and OUT must overshoot to recharge it. Every millivolt of that sag returns through the replicas onto Z multiplied by Cdet/Cz (about 14), so IN must stay within a few tens of millivolts.
+
+The edge back was capped near 6 uA by the NMOS gate drive. GN is the source of XM10, whose current the class-AB copy drives towards zero when the PMOS turns off, so GN creeps up at a rate that falls as it rises. With the 20.6 kOhm source resistor the NMOS X device needs GN 0.35 V above standby for 15 uA, which took microseconds.
+
+Three changes went in, each recorded with the step testbench extended in a development deck (rise and fall overshoot, worst over the corners run):
+
+| attempt | corners run | rise | fall | result |
+|---|---|---|---|---|
+| VCP follows GP, T load 8.4 kOhm | tt_027C_1v80, ss_n20C_1v62 | 7.3 % | 29.1 % | the rise is fixed, the fall still waits for GN |
+| 0.8 pF from T to VBN in place of the VBN bypass, T load 3.1 kOhm | all five | 8.5 % | 26.0 % | GN follows T on the edge, but T can rise only 0.2 V above standby |
+| 2 uA pull-up into GN with a five-unit GN sink, 0.58 pF from T to VBN, smaller PMOS bypass (kept) | all five | 3.9 % | 25.7 % | 15.1 to 19.1 % at tt and the slow corners, 24.7 and 25.7 % at the fast ones |
+
+At the fast corners the NMOS X device now reaches 15 uA within 30 ns, but the buffer's NMOS output sinks at most 31 uA into the 10 pF and 20 kOhm load at ff_n20C_1v98. Z falls 0.3 V below OUT, reaches 0.15 V (below the buffer's input range) and OUT keeps falling after Z has turned, to 0.34 V. A larger pull-up (3 and 4 uA) moves the fast corners by less than 4 points, and halving the NMOS source resistors made them worse. The remaining fall overshoot at the fast corners is set by the buffer's sink current.
+
+## GN sink built with a different finger count
+
+The GN sink of the class-AB copy was one device of 8 um in two fingers, mirrored from a 1 um diode. It sank 16 uA where 8 uA was meant, so XM10 ran at twice its intended current. The sink is now ten repeated units of the diode, and XM10 carries 11 uA at standby with the 2 uA pull-up. The supply current at tt_027C_1v80 is 186.9 uA against 190.8 uA before.
+
+## T0 chain current
+
+The T0 chain (XM1 to XM4, 20 uA) looks oversized for holding T0 alone, but with the T load cut to 3.1 kOhm its own 14 kOhm is most of the load at T. A 15 uA chain with the series resistor removed put 21 kOhm on T and dropped the follower margin at ff_085C_1v98 from 58.6 to 46.6 degrees, so the chain stays at 20 uA. Its PB-derived current noise now reaches T nearly whole, which raised the input noise at tt_027C_1v80 from 1.09 to 1.24 nA. A 25 kOhm T load would take it back to 0.97 nA, at the cost of the follower margin.
