@@ -59,7 +59,7 @@ table: venv
 # Run each block's shortest testbenches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml
 CROSSINGS := ss_085C_1v62_rlow ss_n20C_1v62_rlow ff_085C_1v62 ff_085C_1v62_rhigh sf_027C_1v80 fs_027C_1v80
-CROSSING_BENCHES := startup dc step ac loop
+CROSSING_BENCHES := startup dc step ac loop review
 
 crossings: venv
 	@status=0; \

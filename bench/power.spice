@@ -55,4 +55,20 @@ echo xstage_ua = $&xstage_ua
 echo zmirror_ua = $&zmirror_ua
 echo buffer_ua = $&buffer_ua
 echo rest_ua = $&rest_ua
+
+* Branches that carry most of the current
+let follower_tail_ua = @m.xfol.xm1.msky130_fd_pr__pfet_01v8[id]*1e6
+let follower_t_source_ua = @m.xfol.xm11.msky130_fd_pr__pfet_01v8[id]*1e6
+let t0_chain_ua = (@m.xxst.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xxst.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
+let gp_follower_ua = @m.xxst.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
+let gn_follower_ua = @m.xxst.xm10.msky130_fd_pr__nfet_01v8[id]*1e6
+let x_pmos_ua = @m.xxst.xm15.msky130_fd_pr__pfet_01v8[id]*1e6
+let buffer_output_ua = 30*@m.xbuf.xmoutp1.msky130_fd_pr__pfet_01v8[id]*1e6
+echo follower_tail_ua = $&follower_tail_ua
+echo follower_t_source_ua = $&follower_t_source_ua
+echo t0_chain_ua = $&t0_chain_ua
+echo gp_follower_ua = $&gp_follower_ua
+echo gn_follower_ua = $&gn_follower_ua
+echo x_pmos_ua = $&x_pmos_ua
+echo buffer_output_ua = $&buffer_output_ua
 .endc
