@@ -16,12 +16,41 @@ Vxs xsac 0 dc 0 ac 0
 set num_threads=1
 op
 
-* Standby currents and pair currents
-* The output stages are repeated units, so one unit's current is scaled by the count.
+* X standby currents
 let x_standby_p_ua = @m.xcore.xxst.xm15.msky130_fd_pr__pfet_01v8[id]*1e6
 let x_standby_n_ua = @m.xcore.xxst.xm17.msky130_fd_pr__nfet_01v8[id]*1e6
-let buffer_standby_p_ua = 30*@m.xcore.xbuf.xmoutp1.msky130_fd_pr__pfet_01v8[id]*1e6
-let buffer_standby_n_ua = 10*@m.xcore.xbuf.xmoutn1.msky130_fd_pr__nfet_01v8[id]*1e6
+
+* Sum every buffer output unit
+* One unit scaled by the count would carry that unit's own mismatch (about 12 % for a
+* PMOS unit), which the stage current does not have.
+let output_p = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let output_p = output_p + @m.xcore.xbuf.xmoutp{$unit}.msky130_fd_pr__pfet_01v8[id]
+end
+let output_n = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let output_n = output_n + @m.xcore.xbuf.xmoutn{$unit}.msky130_fd_pr__nfet_01v8[id]
+end
+let buffer_standby_p_ua = output_p*1e6
+let buffer_standby_n_ua = output_n*1e6
+
+* Add up the buffer's current from VDD
+let supply = 0
+foreach device xmpmaster xmtail1 xmtail2 xmtail3 xmtail4 xmtail5 xmtail6 xmtail7 xmtail8 xmtail9 xmtail10 xmtail11 xminv xminvcopy xmdrivecopy2 xmdrivecopy4 xmcopy1 xmcopy2 xmcopy3 xmnbias1 xmnbias2 xmnbias3
+  let supply = supply + abs(@m.xcore.xbuf.{$device}.msky130_fd_pr__pfet_01v8[id])
+end
+foreach device xminvfollow xmfollowcopy1 xmfollowcopy2 xmfollow1 xmfollow2 xmfollow3 xmfollow4 xmfollow5 xmfollow6
+  let supply = supply + abs(@m.xcore.xbuf.{$device}.msky130_fd_pr__nfet_01v8[id])
+end
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let supply = supply + abs(@m.xcore.xbuf.xmcontrol{$unit}.msky130_fd_pr__nfet_01v8[id])
+end
+let buffer_supply_ua = (supply + abs(output_p))*1e6
+
+* Headroom of the buffer's stack sources, the tightest node at ss_n20C_1v62
+let buffer_nbias_headroom_v = v(vdd) - v(xcore.xbuf.nbias)
+
+* Follower pair currents
 let npair_ua = (@m.xcore.xfol.xm9.msky130_fd_pr__nfet_01v8[id] + @m.xcore.xfol.xm10.msky130_fd_pr__nfet_01v8[id])*1e6
 let ppair_ua = (@m.xcore.xfol.xm2.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xfol.xm3.msky130_fd_pr__pfet_01v8[id])*1e6
 let npair_gm_us = (@m.xcore.xfol.xm9.msky130_fd_pr__nfet_01v8[gm] + @m.xcore.xfol.xm10.msky130_fd_pr__nfet_01v8[gm])*1e6/2
@@ -40,6 +69,8 @@ echo x_standby_p_ua = $&x_standby_p_ua
 echo x_standby_n_ua = $&x_standby_n_ua
 echo buffer_standby_p_ua = $&buffer_standby_p_ua
 echo buffer_standby_n_ua = $&buffer_standby_n_ua
+echo buffer_supply_ua = $&buffer_supply_ua
+echo buffer_nbias_headroom_v = $&buffer_nbias_headroom_v
 echo npair_ua = $&npair_ua
 echo npair_gm_us = $&npair_gm_us
 echo ppair_ua = $&ppair_ua

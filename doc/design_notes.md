@@ -106,3 +106,54 @@ The GN sink of the class-AB copy was one device of 8 um in two fingers, mirrored
 ## T0 chain current
 
 The T0 chain (XM1 to XM4, 20 uA) looks oversized for holding T0 alone, but with the T load cut to 3.1 kOhm its own 14 kOhm is most of the load at T. A 15 uA chain with the series resistor removed put 21 kOhm on T and dropped the follower margin at ff_085C_1v98 from 58.6 to 46.6 degrees, so the chain stays at 20 uA. Its PB-derived current noise now reaches T nearly whole, which raised the input noise at tt_027C_1v80 from 1.09 to 1.24 nA. A 25 kOhm T load would take it back to 0.97 nA, at the cost of the follower margin.
+
+## Buffer standby under mismatch
+
+The first buffer set its standby with a translinear loop of small weak-inversion units, and in the 30-sample run of the review testbench at tt the PMOS output read 7.3 to 31.0 uA. A sensitivity deck (1 mV on each gate in turn, weighted by the kit's mismatch sigma) put 24 % of sigma on the summed output current from the buffer's own devices. The largest terms were the single 0.5 x 1 um sink that feeds the PMOS bias master, the single stack bottom unit, the master and the two stack top units. The review figure also scaled one output unit by the count, so it carried that unit's own mismatch (about 12 % for a PMOS unit) on top of the stage's. The review testbench now sums every unit.
+
+A resistor under a common source of the NMOS output units, matched by ten segments under the stack bottom, made the standby a fixed multiple of the stack current. That cut the buffer's own share to 6 %, but the loop then passed IBUF, which comes from the bias block, to the standby one to one, and the 30-sample run still gave 3 sigma of 28 % of the mean. The stack resistor was dropped and the stack made denser than the output side instead, so the loop places a difference of gate-source voltages across the output resistor and the standby is that drop over the resistor. IBUF now moves the standby by 0.4 of its own error. The standby follows T/R over the corners (12.0 uA at ss_n20C_1v62 to 17.2 uA at ff_085C_1v98 in the review testbench).
+
+The degeneration also cut the NMOS path's share of the buffer loop gain, which lowered the buffer crossover at dark from 19.8 to 16.9 MHz at tt and took 1.8 degrees from the transimpedance margin at ff_085C_1v98 (loop testbench). The fixed 1 uA in the control device was removed and the PMOS drive copy raised to three units, so the copy carries the whole control current, and an eleventh tail unit was added. Together they restored the transimpedance margin to within 0.7 degrees of the earlier design at every corner.
+
+The 30-sample loop run at ff_n20C_1v98 still reached 54.7 degrees at the buffer's own crossover in one sample. A gain-sensitivity deck (buffer loop at 30 MHz with Z held, 1 mV on each gate) traced 1 dB of loop-gain sigma to the single drive-copy unit on the sum node, whose current sets the gain from sum to OUT. It is now two series pairs of output units, and the PMOS gate has six followers instead of four. The changes tried are listed below, each on top of the kept changes above it. The figures are the lowest margin at the buffer's own crossover in a development run of 80 seeds at ff_n20C_1v98, and its nominal value at tt.
+
+| change tried | lowest of 80 seeds | nominal at tt | kept |
+|---|---|---|---|
+| none (single drive copy, four followers) | 44.9 deg | 67.1 deg | |
+| followers of 2 x 1 um instead of 1 x 0.5 um | 9.9 deg (30 seeds) | 57.0 deg | no |
+| drive copy as two series pairs | 49.7 deg | 69.0 deg | yes |
+| summing mirrors of 2 x 1 um | 49.9 deg (30 seeds) | 65.8 deg | no |
+| four copy followers instead of two | 44.4 deg (30 seeds) | 66.7 deg | no |
+| six PMOS gate followers | 54.8 deg | 71.6 deg | yes |
+| standby lowered to 14.3 uA (resistor l 7 instead of 5) | 57.2 deg | 69.7 deg | yes |
+
+The seeds of these runs are not the samples of the signoff run, because every netlist change reorders the random draws. In the 30-sample signoff run at ff_n20C_1v98 the lowest pm_buffer is now 56.0 degrees, and it comes from the crossing near 2 MHz that follows the transimpedance loop, not from the buffer's own crossover.
+
+## Follower margin at the hot corners
+
+After the X-stage repairs the follower loop reads 58.6 degrees at ff_085C_1v98 and 53.2 degrees at the crossing of slow transistors with low passives at 85 C (ss_085C_1v62_rlow in make crossings), against 67 degrees at tt. Low passives raise the transimpedance crossover (Rf 12 % and Cz 8.5 % low), so the follower loop, whose gain below that crossover rises as a double integrator, has less room above it, and at 85 C the weak-inversion transconductance falls. A development deck that opened the transimpedance loop showed the follower loop crossing at 2.7 to 3.5 MHz with 97 to 110 degrees of margin, so the loss is the interaction term, together with the poles at T and the gate nodes (32 to 42 MHz in the review testbench) that the higher crossover meets. Each change below was run with the loop testbench (`signoff sim` on signoff/crossings/skipt_crossings.toml with the loop bench) at tt_027C_1v80, ss_n20C_1v62, ff_085C_1v98 and ss_085C_1v62_rlow:
+
+| attempt | follower margin at ff_085C_1v98 and ss_085C_1v62_rlow (deg) | transimpedance margin at the same corners (deg) | result |
+|---|---|---|---|
+| none (the repaired X stage) | 58.6, 53.2 | 62.0, 56.3 | |
+| T load 2.5 kOhm, then 4.1 kOhm | 58.9, 53.3 and 57.8, 52.9 | 61.7, 56.0 and 62.6, 56.9 | flat, the margin does not follow the follower gain |
+| NMOS bypass 1.6 pF, then 3.7 pF | 58.0, 51.0 and 55.3, 52.0 | 59.6, 54.1 and 64.4, 58.6 | trades one loop against the other |
+| T-to-VBN capacitor driven from GP | 56.7, 52.4 | 63.3, 57.5 | worse, and the rise overshoots 10 to 17 % |
+
+Before the repairs the same pattern held for Rz (8, 12 and 18 kOhm), the follower tail current (80 % and 125 %) and the mirror size under the P pair. None of them moves the follower margin by more than 2 degrees without costing as much elsewhere. The margin needs the poles at T and at the gate nodes moved up, which takes more current in the follower and the gate followers than the 200 uA budget leaves, so the 60 degree aim for extraction and the crossing stand in signoff/pending.
+
+## Where the supply current goes
+
+The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80`) runs a copy of the amplifier with each block on its own supply ammeter and prints the branch currents below, on the schematic at tt. Its rest_ua figure compares the copy with the amplifier that the other testbenches run, and reads zero.
+
+| block | current (uA) | where it goes |
+|---|---|---|
+| bias input | 5.0 | the bench's IBIAS, drawn from the same supply |
+| bias block | 7.9 | the PB, PBT and VCN lines and the buffer's IBUF |
+| follower | 85.8 | P pair tail 73.8, T source 9.4, VCF stack and the N pair's XS side 2.6 |
+| X stage | 48.2 | T0 chain 21.9, GP follower 8.1, GN follower 11.1, PMOS X device 2.4, class-AB copy, VBN line and GN pull-up 4.7 |
+| Z mirrors | 2.4 | PMOS replica |
+| buffer | 35.7 | output standby 14.4, input tails, steering, followers and their bias 21.3 |
+| total | 185.0 | 15 uA under the specification's 200 uA |
+
+The P pair tail is the follower's speed, and the T0 chain is most of the load at T (see T0 chain current), so neither can be cut without losing follower margin. The current recovered so far came from the GN sink, which sank twice its intended current, the VCP diode, which is gone, and the buffer, whose standby is now set across a resistor (19.0 uA before, 14.4 uA now).
