@@ -187,3 +187,43 @@ The change behind C1 and C2 (cascode gates that follow GP, the GN pull-up and th
      - minor
      - The noise row reads 1.24, 1.20 and 1.13 nA at tt, ss_n20C_1v62 and ss_085C_1v62, against 1.5 nA.
      - noise row
+
+Review of the buffer change
+---------------------------
+
+The buffer's standby (C5) is now set by the drop of a translinear loop across a poly resistor under its twenty NMOS output units, and the control current is a tenth copy of the PMOS drive. Its plan was read by one reviewer who got only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Shown by
+   * - B1
+     - The source resistor caps the NMOS output's transconductance near 1/R, so on the edge back to dark the sink current builds slowly, most of all with high resistors at -20 C.
+     - serious
+     - The fall overshoots 15.5 to 19.9 % at tt and the slow corners and 24.5 to 25.4 % at the fast corners, about as before the change (15.1 to 25.7 %), and settling to 0.1 % takes at most 0.75 us. The fast corners stand in signoff/pending under the overshoot_fall row.
+     - overshoot_fall row and settle stretch row at every corner
+   * - B2
+     - The standby now follows 1/R, so the resistor corners spread it by -15 and +14 % on top of temperature.
+     - serious
+     - The limits file already crosses the resistor corners with the transistors (slow with high, fast with low), and make crossings runs the opposite pairs. The review testbench gives 12.0 uA at ss_n20C_1v62 and 17.2 uA at ff_085C_1v98, and every buffer margin is met at the five corners (63.2 to 68.7 deg).
+     - pm_buffer row at every corner; review testbench; make crossings
+   * - B3
+     - The NMOS stack under nbias leaves 0.114 V below VDD at ss_n20C_1v62, and 3 sigma of mismatch takes it to about 0.09 V.
+     - minor
+     - The 30-sample run at ss_n20C_1v62 gave at least 0.10 V. No row holds it, and the standby and margin rows that depend on it are met.
+     - review testbench (buffer_nbias_headroom_v)
+   * - B4
+     - If the sum-node copy were built of NMOS units with their source on VSS, it would run many times faster than the units it copies.
+     - serious if so
+     - The copy is made of PMOS output units in series pairs from VDD, like the PMOS output, so the case does not arise.
+     - skipt_buffer netlist (XMdrivecopy1 to XMdrivecopy4)
+   * - B5
+     - With the fixed 1 uA gone, the NMOS control poles scale with the PMOS current and fall when the buffer sources most.
+     - minor
+     - The loop testbench takes every margin at ten photocurrents up to 25 uA, where the PMOS output sources most, and prints the lowest. A sinking steady state does not occur, because OUT never sits below the reference.
+     - pm_buffer and pm rows
