@@ -12,7 +12,7 @@ SKIPT is the photocurrent front end of a wrist-worn PPG and SpO2 receiver on SKY
  detector 20 pF || 10 MOhm to VSS        IBIAS -> bias -> every block
 ```
 
-The follower compares X with REF and drives the node T. A deep n-well source follower carries T to the PMOS X gate (GP). The NMOS X gate (GN) is the source of a follower from a fixed gate voltage, whose current is four times a copy of the PMOS X current, so an NMOS translinear loop referred to VSS sets the product of the two X currents and the follower loop makes them equal at standby (2.1 uA each at tt). Replicas of both X devices copy the X current onto Z, where Cz with a series 8 kOhm resistor sets the transimpedance loop, and a class-AB buffer drives OUT from Z. Each X device and replica has a 20.6 kOhm source resistor, bypassed above 3 MHz, which keeps full-scale steps free of limit cycles while the follower loop keeps a lead at its crossover.
+The follower compares X with REF and drives the node T. A deep n-well source follower carries T to the PMOS X gate (GP), and the PMOS cascode gates sit on VCP, 0.2 V below GP, so the PMOS X device and its replica keep their saturation and their current is not capped on a full-scale edge. The NMOS X gate (GN) is the source of a follower from VBN, whose current is five times a copy of the PMOS X current less a 2 uA pull-up, so an NMOS translinear loop referred to VSS sets the product of the two X currents and the follower loop makes them equal at standby (2.4 uA each at tt). VBN is coupled to T by 0.58 pF, so GN follows T on an edge. Replicas of both X devices copy the X current onto Z, where Cz with a series 8 kOhm resistor sets the transimpedance loop, and a class-AB buffer drives OUT from Z. The buffer's standby is the drop of its translinear loop across a poly resistor under the NMOS output, which holds it within 14 % (3 sigma) under mismatch. Each X device and replica has a 20.6 kOhm source resistor with a bypass capacitor, which keeps full-scale steps free of limit cycles while the follower loop keeps a lead at its crossover.
 
 ## Blocks
 
@@ -40,45 +40,63 @@ Each block is one SPICE subcircuit in `spice/`, with the reason for each device 
 | OS | buffer sense, tied to OUT |
 | FB | top of Rf, tied to OUT |
 
-Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 reference) and the buffer's gate followers have their body tied to their source, so the drawn core must put them in isolated p-wells inside deep n-wells.
+Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 reference) and the buffer's gate followers have their body tied to their source, so the drawn core puts them in isolated p-wells inside deep n-wells.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. "Worst" is the corner that comes closest to the limit. Every row that is built is met, and the model row waits for the model.
+Every figure below is from the schematic, simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. "Worst" is the corner that comes closest to the limit. The rows of the specification's table that are built are all met. The project's own rows for the edge back to dark and for the loop margins and supply current under mismatch are not all met yet, and stand in signoff/pending with their best figures.
 
 | row | limit | worst | corner | range over corners |
 |---|---|---|---|---|
-| closed-loop bandwidth (bw) | at least 2 MHz | 2.14 MHz | ss_n20C_1v62 | 2.14 to 4.47 MHz |
-| transimpedance loop margin (pm) | at least 55 deg | 57.9 deg | ff_n20C_1v98 | 57.9 to 66.7 deg |
-| follower loop margin (pm_follower) | at least 55 deg | 56.8 deg | ff_085C_1v98 | 56.8 to 77.1 deg |
-| buffer loop margin (pm_buffer) | at least 55 deg | 63.4 deg | ff_n20C_1v98 | 63.4 to 67.2 deg |
-| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -66.7 dBc | ss_085C_1v62 | -79.6 to -66.7 dBc |
-| deviation from best-fit line (inl) | at most 0.5 % FS | 0.092 % | ss_085C_1v62 | 0.0061 to 0.092 % |
-| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.14 nA | ss_n20C_1v62 | 0.95 to 1.14 nA (tt and slow corners) |
-| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 10.9 mV | tt_027C_1v80 | mean less and plus 3 sigma -10.9 and 8.9 mV |
-| supply current, dark (idd) | at most 200 uA | 190.8 uA | tt_027C_1v80 | tt only |
-| full-scale step (step_tt) | 0.735 to 0.765 V | 0.747 V | tt_027C_1v80 | tt only |
-| gain against the corner's own Rf (gain) | -2 to 2 % | -0.46 % | ss_n20C_1v62 | -0.46 to -0.24 % |
-| dark output less reference (dark) | -25 to 25 mV | -2.88 mV | ff_n20C_1v98 | -2.88 to 0.69 mV |
-| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.2 kOhm | ff_n20C_1v98 | 25.2 to 34.3 kOhm |
-| start-up error after a supply ramp (startup) | at most 25 mV | 2.88 mV | ff_n20C_1v98 | 0.61 to 2.88 mV |
+| closed-loop bandwidth (bw) | at least 2 MHz | 2.44 MHz | ss_085C_1v62 | 2.44 to 4.62 MHz |
+| transimpedance loop margin (pm) | at least 55 deg | 61.3 deg | ff_085C_1v98 | 61.3 to 72.2 deg |
+| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg | ff_085C_1v98 | 58.9 to 73.4 deg |
+| buffer loop margin (pm_buffer) | at least 55 deg | 63.1 deg | ss_n20C_1v62 | 63.1 to 67.8 deg |
+| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -80.6 dBc | ss_085C_1v62 | -87.7 to -80.6 dBc |
+| deviation from best-fit line (inl) | at most 0.5 % FS | 0.080 % | ss_085C_1v62 | 0.0004 to 0.080 % |
+| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.24 nA | tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) |
+| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 11.3 mV | tt_027C_1v80 | mean less and plus 3 sigma -11.3 and 9.3 mV |
+| supply current, dark (idd) | at most 200 uA | 185.1 uA | tt_027C_1v80 | tt only |
+| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V | tt_027C_1v80 | tt only |
+| gain against the corner's own Rf (gain) | -2 to 2 % | -0.11 % | ss_085C_1v62 | -0.11 to -0.02 % |
+| dark output less reference (dark) | -25 to 25 mV | -1.50 mV | ff_n20C_1v98 | -1.50 to 0.72 mV |
+| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm | ff_n20C_1v98 | 25.3 to 34.3 kOhm |
+| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV | ff_n20C_1v98 | 0.41 to 1.50 mV |
 | model against transistors (model_bw) | at most 10 % | not measured | | the model is not built yet |
-| THD stretch goal (thd_60) | at most -60 dBc | -66.7 dBc | ss_085C_1v62 | stretch |
-| settling to 0.1 % after 20 uA (settle) | at most 5 us | 1.94 us | ss_n20C_1v62 | stretch, 1.05 to 1.94 us |
+| THD stretch goal (thd_60) | at most -60 dBc | -80.6 dBc | ss_085C_1v62 | stretch |
+| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us | ss_085C_1v62 | stretch, 0.44 to 0.75 us |
+
+The project's own rows, in signoff/skipt.toml:
+
+| row | limit | worst | corner | range |
+|---|---|---|---|---|
+| overshoot on the 0 to 25 uA edge (overshoot_rise) | at most 20 % | 4.8 % | ss_n20C_1v62 | 1.5 to 4.8 % |
+| overshoot on the 25 to 0 uA edge (overshoot_fall) | at most 20 % | 25.4 %, missed | ff_n20C_1v98 | 15.5 to 25.4 % (fast corners missed) |
+| PMOS X device and replica headroom (x_pmos_headroom) | at least 100 mV | 109 mV | ss_085C_1v62 | 109 to 128 mV |
+| idd, mean plus 3 sigma of 30 samples (idd_mismatch) | at most 200 uA | 207 uA, missed | tt_027C_1v80 | mean 185.6 uA, sigma 7.0 uA |
+| pm in each of 30 samples (pm_mismatch) | at least 55 deg | 53.9 deg, missed | ff_085C_1v98 | 53.9 to 70.0 deg over tt and ff_085C_1v98 |
+| pm_follower in each of 30 samples (pm_follower_mismatch) | at least 55 deg | 50.3 deg, missed | ff_085C_1v98 | 50.3 to 69.9 deg over tt and ff_085C_1v98 |
+| pm_buffer in each of 30 samples (pm_buffer_mismatch) | at least 55 deg | 55.2 deg | ss_n20C_1v62 | 55.2 to 71.2 deg over tt and ss_n20C_1v62 |
+
+The spread under mismatch comes from the same run: over 30 fixed-seed samples at tt the supply current has a sigma of 7.0 uA, the buffer's standby a 3-sigma spread of 14 % of its mean at tt, and the X standby a sigma of 6.6 % at ff_085C_1v98 (review testbench with `--samples 30`). `make crossings` runs the shortest testbenches at the crossings of the ranges (slow transistors with low passives, fast and hot at 1.62 V, sf and fs) and writes doc/crossings.md, failures included.
 
 The operating figures that the design review asked for come from `make review`, which runs the review and xnoise testbenches on the schematic at three corners.
 
 | figure | tt_027C_1v80 | ss_n20C_1v62 | ff_n20C_1v98 |
 |---|---|---|---|
-| X standby, PMOS and NMOS (uA) | 2.11, 2.11 | 1.86, 1.86 | 2.19, 2.19 |
-| buffer output standby, PMOS and NMOS (uA) | 19.0, 19.0 | 14.8, 14.9 | 20.3, 20.4 |
-| N pair current at REF = 0.5 V (uA), its gm per device (uS) | 1.20, 14.5 | 0.27, 4.0 | 0.64, 9.3 |
-| P pair current (uA), its gm per device (uS) | 73.8, 633 | 64.6, 622 | 74.5, 729 |
-| follower gain to T at 2 MHz | 22.4 | 23.1 | 22.7 |
-| X resistance rx (Ohm) and X pole with 20 pF (MHz), from the degenerated gm | 1660, 4.8 | 1680, 4.7 | 1610, 4.9 |
-| poles of XS to T, to GP and to GN (MHz) | 36, 32, 48 | 38, 32, 57 | 43, 38, 62 |
+| X standby, PMOS and NMOS (uA) | 2.43, 2.43 | 2.31, 2.31 | 2.59, 2.59 |
+| buffer output standby, PMOS and NMOS, every unit (uA) | 14.4, 14.3 | 12.1, 12.1 | 15.0, 15.0 |
+| buffer supply current (uA), nbias below VDD (V) | 35.7, 0.39 | 31.1, 0.11 | 37.3, 0.55 |
+| N pair current at REF = 0.5 V (uA), its gm per device (uS) | 1.20, 14.6 | 0.27, 4.1 | 0.65, 9.4 |
+| P pair current (uA), its gm per device (uS) | 73.8, 633 | 64.5, 622 | 74.4, 729 |
+| follower gain to T at 2 MHz | 9.9 | 9.7 | 10.2 |
+| X resistance rx (Ohm) and X pole with 20 pF (MHz) | 2190, 3.6 | 2200, 3.6 | 1910, 4.2 |
+| poles of XS to T, to GP and to GN (MHz) | 36, 32, 41 | 36, 31, 43 | 42, 37, 52 |
+| lowest VSD of the PMOS X device and replica, VDS of the NMOS pair, 0 to 25 uA (mV) | 124, 259 | 128, 227 | 114, 226 |
 | drain noise of one X device, nfet and pfet at 2 uA (nA rms) | 0.67, 0.32 | 0.70, 0.30 | 0.71, 0.34 |
-| four X devices and replicas together (nA rms) | 1.05 | 1.08 | 1.11 |
+| four X devices and replicas together at 2 uA (nA rms) | 1.05 | 1.08 | 1.11 |
+
+The supply current by block is printed by the power testbench and tabled in the design notes.
 
 ## Using it
 
@@ -96,12 +114,12 @@ Run the tests, as CI does (pytest on the measurement scripts, then `signoff run`
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner, and `make review` prints the operating figures above. CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
+`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings (outside CI, about ten minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
 
 | testbench | prints |
 |---|---|
 | bench/dc.spice | inl_pct, dark_mv, min_slope_kohm (sweep to 26 uA, line fitted over 0 to 25 uA) |
-| bench/step.spice | fs_v, gain_err_pct |
+| bench/step.spice | fs_v, gain_err_pct, overshoot_rise_pct, overshoot_fall_pct, in_min_v (25 uA step and back) |
 | bench/ac.spice | bw_mhz, the lowest over 14 photocurrents from dark to 25 uA |
 | bench/loop.spice | pm_deg, pm_x_deg, pm_o_deg (Tian's method at FB, XS and OS, other loops closed, lowest over 10 photocurrents) |
 | bench/thd.spice | thd_dbc (coherent FFT by measure.thd) |
@@ -110,9 +128,10 @@ make test
 | bench/idd.spice | idd_ua (transient) |
 | bench/startup.spice | err_mv (supply ramp from zero) |
 | bench/settle.spice | t_us (measure.settle) |
-| bench/review.spice | standby and pair currents, rx, gate-node poles |
+| bench/review.spice | standby and pair currents, rx, gate-node poles, X-device headroom from dark to 25 uA |
+| bench/power.spice | supply current by block and its main branches |
 | bench/xnoise.spice | drain noise of one X device of each type at standby |
 
-The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run. One drops a segment of Rf and must fail step_tt, and it does. The other halves the NMOS Z replica and should fail the dark row, but the source resistors hold its effect to 15 to 24 mV, so it is not caught and stands in signoff/pending as a listed miss.
+The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run. One drops a segment of Rf and must fail step_tt, and the other halves the NMOS Z replica and must fail the dark row. Both are caught.
 
 The design choices and the failures met on the way are in doc/design_notes.md, and the review findings with the testbench that covers each are in doc/design_review.rst.
