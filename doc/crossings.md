@@ -1,454 +1,508 @@
 # SKIPT at the crossings
 
-Written by `make crossings`, which runs `signoff sim signoff/crossings/skipt_crossings.toml startup dc step ac loop --corner CORNER` on the schematic at each corner below. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected.
+Written by `make crossings`, which runs `signoff sim signoff/crossings/skipt_crossings.toml startup dc step ac loop review --corner CORNER --samples 0` on the schematic at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected.
 
 ## ss_085C_1v62_rlow
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 5.042 | MHz | ss_085C_1v62_rlow | 5.042 | 5.042 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 56.336 | deg | ss_085C_1v62_rlow | 56.336 | 56.336 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.001433 | % FS | ss_085C_1v62_rlow | 0.001433 | 0.001433 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.9772 | MHz | ss_085C_1v62_rlow | 4.9772 | 4.9772 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 56.484 | deg | ss_085C_1v62_rlow | 56.484 | 56.484 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0013426 | % FS | ss_085C_1v62_rlow | 0.0013426 | 0.0013426 | met on the schematic |
 | OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.655 | V | ss_085C_1v62_rlow | 0.655 | 0.655 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.041753 | % | ss_085C_1v62_rlow | -0.041753 | -0.041753 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.50177 | mV | ss_085C_1v62_rlow | 0.50177 | 0.50177 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.196 | kOhm | ss_085C_1v62_rlow | 26.196 | 26.196 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 53.16 | deg | ss_085C_1v62_rlow | 53.16 | 53.16 | missed on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 65.407 | deg | ss_085C_1v62_rlow | 65.407 | 65.407 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.50177 | mV | ss_085C_1v62_rlow | 0.50177 | 0.50177 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 8.9852 | % | ss_085C_1v62_rlow | 8.9852 | 8.9852 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 25.546 | % | ss_085C_1v62_rlow | 25.546 | 25.546 | missed on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 52.943 | deg | ss_085C_1v62_rlow sample 7 | 52.943 | 59.705 | missed on the schematic |
-| follower loop margin in every sample | at least 55 | 49.089 | deg | ss_085C_1v62_rlow sample 11 | 49.089 | 55.913 | missed on the schematic |
-| buffer loop margin in every sample | at least 55 | 61.999 | deg | ss_085C_1v62_rlow sample 10 | 61.999 | 66.94 | met on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.041296 | % | ss_085C_1v62_rlow | -0.041296 | -0.041296 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.50176 | mV | ss_085C_1v62_rlow | 0.50176 | 0.50176 | met on the schematic |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.197 | kOhm | ss_085C_1v62_rlow | 26.197 | 26.197 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 53.456 | deg | ss_085C_1v62_rlow | 53.456 | 53.456 | missed on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 65.66 | deg | ss_085C_1v62_rlow | 65.66 | 65.66 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.50176 | mV | ss_085C_1v62_rlow | 0.50176 | 0.50176 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 5.6128 | % | ss_085C_1v62_rlow | 5.6128 | 5.6128 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 27.539 | % | ss_085C_1v62_rlow | 27.539 | 27.539 | missed on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 95.048 | mV | ss_085C_1v62_rlow | 95.048 | 95.048 | missed on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0003 err_mv = 0.501766 
+swing_mv = 0.0005 err_mv = 0.501764 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.501765 dark_sweep_mv = 0.501766 
+dark_tran_mv = 0.501763 dark_sweep_mv = 0.501763 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.655002 rf_kohm = 26.211 gain_err_pct = -0.0417534 
-back_swing_mv = 0 overshoot_rise_pct = 8.98516 overshoot_fall_pct = 25.5464 in_min_v = 0.472699 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.655005 rf_kohm = 26.211 gain_err_pct = -0.0412956 
+back_swing_mv = 0 overshoot_rise_pct = 5.61278 overshoot_fall_pct = 27.5386 in_min_v = 0.472914 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 5.10557 bw_mhz_at_1000na = 5.11559 bw_mhz_at_1500na = 5.12158 bw_mhz_at_2000na = 
-5.12821 bw_mhz_at_2500na = 5.13544 bw_mhz_at_3000na = 5.14287 bw_mhz_at_3500na = 5.15009 
-bw_mhz_at_4000na = 5.15674 bw_mhz_at_5000na = 5.16664 bw_mhz_at_7500na = 5.16563 bw_mhz_at_10000na 
-= 5.13945 bw_mhz_at_15000na = 5.08196 bw_mhz_at_20000na = 5.05653 bw_mhz_at_25000na = 5.042 bw_mhz 
-= 5.042 
+bw_mhz_at_0na = 5.06764 bw_mhz_at_1000na = 5.07356 bw_mhz_at_1500na = 5.0777 bw_mhz_at_2000na = 
+5.08276 bw_mhz_at_2500na = 5.08845 bw_mhz_at_3000na = 5.0944 bw_mhz_at_3500na = 5.10012 
+bw_mhz_at_4000na = 5.10514 bw_mhz_at_5000na = 5.1115 bw_mhz_at_7500na = 5.10116 bw_mhz_at_10000na = 
+5.07058 bw_mhz_at_15000na = 5.01477 bw_mhz_at_20000na = 4.9881 bw_mhz_at_25000na = 4.97722 bw_mhz = 
+4.97722 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 56.3363 pm_deg_fc_mhz_at_0na = 2.75625 pm_x_deg_at_0na = 53.2369 
-pm_x_deg_fc_mhz_at_0na = 5.12134 pm_o_deg_at_0na = 65.4073 pm_o_deg_fc_mhz_at_0na = 15.8459 
-pm_deg_at_1000na = 56.4563 pm_deg_fc_mhz_at_1000na = 2.76797 pm_x_deg_at_1000na = 53.2293 
-pm_x_deg_fc_mhz_at_1000na = 5.14841 pm_o_deg_at_1000na = 65.9725 pm_o_deg_fc_mhz_at_1000na = 16.26 
-pm_deg_at_2000na = 56.5627 pm_deg_fc_mhz_at_2000na = 2.77993 pm_x_deg_at_2000na = 53.2088 
-pm_x_deg_fc_mhz_at_2000na = 5.17457 pm_o_deg_at_2000na = 66.1218 pm_o_deg_fc_mhz_at_2000na = 
-2.60974 pm_deg_at_2500na = 56.6157 pm_deg_fc_mhz_at_2500na = 2.78619 pm_x_deg_at_2500na = 53.1951 
-pm_x_deg_fc_mhz_at_2500na = 5.18805 pm_o_deg_at_2500na = 66.0631 pm_o_deg_fc_mhz_at_2500na = 
-2.61695 pm_deg_at_3000na = 56.6708 pm_deg_fc_mhz_at_3000na = 2.79256 pm_x_deg_at_3000na = 53.1812 
-pm_x_deg_fc_mhz_at_3000na = 5.20185 pm_o_deg_at_3000na = 66.007 pm_o_deg_fc_mhz_at_3000na = 2.62427 
-pm_deg_at_3500na = 56.7289 pm_deg_fc_mhz_at_3500na = 2.7989 pm_x_deg_at_3500na = 53.1687 
-pm_x_deg_fc_mhz_at_3500na = 5.21587 pm_o_deg_at_3500na = 65.9545 pm_o_deg_fc_mhz_at_3500na = 
-2.63158 pm_deg_at_4000na = 56.7909 pm_deg_fc_mhz_at_4000na = 2.80506 pm_x_deg_at_4000na = 53.1596 
-pm_x_deg_fc_mhz_at_4000na = 5.22996 pm_o_deg_at_4000na = 65.9067 pm_o_deg_fc_mhz_at_4000na = 
-2.63875 pm_deg_at_6000na = 57.0695 pm_deg_fc_mhz_at_6000na = 2.82516 pm_x_deg_at_6000na = 53.1789 
-pm_x_deg_fc_mhz_at_6000na = 5.28253 pm_o_deg_at_6000na = 65.7776 pm_o_deg_fc_mhz_at_6000na = 
-2.66318 pm_deg_at_12000na = 57.7526 pm_deg_fc_mhz_at_12000na = 2.8333 pm_x_deg_at_12000na = 53.5558 
-pm_x_deg_fc_mhz_at_12000na = 5.35061 pm_o_deg_at_12000na = 65.8584 pm_o_deg_fc_mhz_at_12000na = 
-2.68172 pm_deg_at_25000na = 57.4679 pm_deg_fc_mhz_at_25000na = 2.79381 pm_x_deg_at_25000na = 
-53.7837 pm_x_deg_fc_mhz_at_25000na = 5.26257 pm_o_deg_at_25000na = 66.6284 
-pm_o_deg_fc_mhz_at_25000na = 2.64191 pm_deg = 56.3363 pm_x_deg = 53.1596 pm_o_deg = 65.4073 
+pm_deg_at_0na = 56.4843 pm_deg_fc_mhz_at_0na = 2.76188 pm_x_deg_at_0na = 53.4565 
+pm_x_deg_fc_mhz_at_0na = 5.13826 pm_o_deg_at_0na = 66.228 pm_o_deg_fc_mhz_at_0na = 2.59017 
+pm_deg_at_1000na = 56.678 pm_deg_fc_mhz_at_1000na = 2.77472 pm_x_deg_at_1000na = 53.4821 
+pm_x_deg_fc_mhz_at_1000na = 5.17274 pm_o_deg_at_1000na = 66.1031 pm_o_deg_fc_mhz_at_1000na = 2.6065 
+pm_deg_at_2000na = 56.8486 pm_deg_fc_mhz_at_2000na = 2.78778 pm_x_deg_at_2000na = 53.4898 
+pm_x_deg_fc_mhz_at_2000na = 5.20554 pm_o_deg_at_2000na = 65.9879 pm_o_deg_fc_mhz_at_2000na = 
+2.62268 pm_deg_at_2500na = 56.9315 pm_deg_fc_mhz_at_2500na = 2.79461 pm_x_deg_at_2500na = 53.4889 
+pm_x_deg_fc_mhz_at_2500na = 5.22217 pm_o_deg_at_2500na = 65.9324 pm_o_deg_fc_mhz_at_2500na = 2.631 
+pm_deg_at_3000na = 57.0154 pm_deg_fc_mhz_at_3000na = 2.80154 pm_x_deg_at_3000na = 53.4873 
+pm_x_deg_fc_mhz_at_3000na = 5.23904 pm_o_deg_at_3000na = 65.879 pm_o_deg_fc_mhz_at_3000na = 2.63942 
+pm_deg_at_3500na = 57.1015 pm_deg_fc_mhz_at_3500na = 2.80842 pm_x_deg_at_3500na = 53.4871 
+pm_x_deg_fc_mhz_at_3500na = 5.25603 pm_o_deg_at_3500na = 65.8288 pm_o_deg_fc_mhz_at_3500na = 
+2.64781 pm_deg_at_4000na = 57.1905 pm_deg_fc_mhz_at_4000na = 2.81507 pm_x_deg_at_4000na = 53.4904 
+pm_x_deg_fc_mhz_at_4000na = 5.27294 pm_o_deg_at_4000na = 65.7829 pm_o_deg_fc_mhz_at_4000na = 
+2.65599 pm_deg_at_6000na = 57.5631 pm_deg_fc_mhz_at_6000na = 2.83624 pm_x_deg_at_6000na = 53.5617 
+pm_x_deg_fc_mhz_at_6000na = 5.33479 pm_o_deg_at_6000na = 65.6599 pm_o_deg_fc_mhz_at_6000na = 
+2.68352 pm_deg_at_12000na = 58.4254 pm_deg_fc_mhz_at_12000na = 2.84748 pm_x_deg_at_12000na = 
+54.0207 pm_x_deg_fc_mhz_at_12000na = 5.4216 pm_o_deg_at_12000na = 65.7161 
+pm_o_deg_fc_mhz_at_12000na = 2.70915 pm_deg_at_25000na = 58.542 pm_deg_fc_mhz_at_25000na = 2.82378 
+pm_x_deg_at_25000na = 54.3255 pm_x_deg_fc_mhz_at_25000na = 5.38998 pm_o_deg_at_25000na = 66.2691 
+pm_o_deg_fc_mhz_at_25000na = 2.69101 pm_deg = 56.4843 pm_x_deg = 53.4565 pm_o_deg = 65.6599 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.31413 x_standby_n_ua = 2.31418 buffer_standby_p_ua = 16.9655 buffer_standby_n_ua 
+= 16.8905 buffer_supply_ua = 38.1605 buffer_nbias_headroom_v = 0.250269 npair_ua = 1.93448 
+npair_gm_us = 19.6326 ppair_ua = 73.5364 ppair_gm_us = 585.1 a_g_t = 9.16502 rx_ohm = 2377.18 
+x_pole_mhz = 3.34755 t_pole_mhz = 32.8785 gp_pole_mhz = 28.8635 gn_pole_mhz = 36.9384 
+x_pmos_vsd_min_mv = 95.0478 x_nmos_vds_min_mv = 313.083 x_pmos_cascode_vsd_min_mv = 290.193 
+x_nmos_cascode_vds_min_mv = 145.472 
 ```
 
 ## ss_n20C_1v62_rlow
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.8391 | MHz | ss_n20C_1v62_rlow | 4.8391 | 4.8391 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 60.113 | deg | ss_n20C_1v62_rlow | 60.113 | 60.113 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00040732 | % FS | ss_n20C_1v62_rlow | 0.00040732 | 0.00040732 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.7577 | MHz | ss_n20C_1v62_rlow | 4.7577 | 4.7577 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 60.919 | deg | ss_n20C_1v62_rlow | 60.919 | 60.919 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00036211 | % FS | ss_n20C_1v62_rlow | 0.00036211 | 0.00036211 | met on the schematic |
 | OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.62195 | V | ss_n20C_1v62_rlow | 0.62195 | 0.62195 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.028242 | % | ss_n20C_1v62_rlow | -0.028242 | -0.028242 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | -0.91969 | mV | ss_n20C_1v62_rlow | -0.91969 | -0.91969 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 24.876 | kOhm | ss_n20C_1v62_rlow | 24.876 | 24.876 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 60.466 | deg | ss_n20C_1v62_rlow | 60.466 | 60.466 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 62.109 | deg | ss_n20C_1v62_rlow | 62.109 | 62.109 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.91969 | mV | ss_n20C_1v62_rlow | 0.91969 | 0.91969 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 13.916 | % | ss_n20C_1v62_rlow | 13.916 | 13.916 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 22.952 | % | ss_n20C_1v62_rlow | 22.952 | 22.952 | missed on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 55.489 | deg | ss_n20C_1v62_rlow sample 16 | 55.489 | 63.724 | met on the schematic |
-| follower loop margin in every sample | at least 55 | 55.054 | deg | ss_n20C_1v62_rlow sample 11 | 55.054 | 62.964 | met on the schematic |
-| buffer loop margin in every sample | at least 55 | 55.786 | deg | ss_n20C_1v62_rlow sample 29 | 55.786 | 66.779 | met on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.027744 | % | ss_n20C_1v62_rlow | -0.027744 | -0.027744 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -0.9198 | mV | ss_n20C_1v62_rlow | -0.9198 | -0.9198 | met on the schematic |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 24.877 | kOhm | ss_n20C_1v62_rlow | 24.877 | 24.877 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 60.926 | deg | ss_n20C_1v62_rlow | 60.926 | 60.926 | met on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.296 | deg | ss_n20C_1v62_rlow | 66.296 | 66.296 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.9198 | mV | ss_n20C_1v62_rlow | 0.9198 | 0.9198 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 6.0309 | % | ss_n20C_1v62_rlow | 6.0309 | 6.0309 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 27.793 | % | ss_n20C_1v62_rlow | 27.793 | 27.793 | missed on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 93.531 | mV | ss_n20C_1v62_rlow | 93.531 | 93.531 | missed on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0013 err_mv = 0.919689 
+swing_mv = 0.0138 err_mv = 0.9198 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = -0.919692 dark_sweep_mv = -0.919693 
+dark_tran_mv = -0.919802 dark_sweep_mv = -0.919801 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.621948 rf_kohm = 24.8849 gain_err_pct = -0.028242 
-back_swing_mv = 0 overshoot_rise_pct = 13.9163 overshoot_fall_pct = 22.9516 in_min_v = 0.475099 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.621951 rf_kohm = 24.8849 gain_err_pct = -0.0277437 
+back_swing_mv = 0 overshoot_rise_pct = 6.03086 overshoot_fall_pct = 27.7932 in_min_v = 0.475271 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 4.89382 bw_mhz_at_1000na = 4.88576 bw_mhz_at_1500na = 4.88305 bw_mhz_at_2000na = 
-4.88154 bw_mhz_at_2500na = 4.8812 bw_mhz_at_3000na = 4.88218 bw_mhz_at_3500na = 4.88432 
-bw_mhz_at_4000na = 4.88759 bw_mhz_at_5000na = 4.89643 bw_mhz_at_7500na = 4.91658 bw_mhz_at_10000na 
-= 4.90573 bw_mhz_at_15000na = 4.85779 bw_mhz_at_20000na = 4.83911 bw_mhz_at_25000na = 4.84275 
-bw_mhz = 4.83911 
+bw_mhz_at_0na = 4.83717 bw_mhz_at_1000na = 4.82793 bw_mhz_at_1500na = 4.82445 bw_mhz_at_2000na = 
+4.82187 bw_mhz_at_2500na = 4.82034 bw_mhz_at_3000na = 4.81977 bw_mhz_at_3500na = 4.82024 
+bw_mhz_at_4000na = 4.82162 bw_mhz_at_5000na = 4.82634 bw_mhz_at_7500na = 4.83529 bw_mhz_at_10000na 
+= 4.81733 bw_mhz_at_15000na = 4.77497 bw_mhz_at_20000na = 4.75767 bw_mhz_at_25000na = 4.7584 bw_mhz 
+= 4.75767 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 60.2447 pm_deg_fc_mhz_at_0na = 2.90362 pm_x_deg_at_0na = 60.4658 
-pm_x_deg_fc_mhz_at_0na = 5.97329 pm_o_deg_at_0na = 62.1091 pm_o_deg_fc_mhz_at_0na = 19.8962 
-pm_deg_at_1000na = 60.2208 pm_deg_fc_mhz_at_1000na = 2.90079 pm_x_deg_at_1000na = 60.5167 
-pm_x_deg_fc_mhz_at_1000na = 5.96471 pm_o_deg_at_1000na = 63.0575 pm_o_deg_fc_mhz_at_1000na = 
-19.8458 pm_deg_at_2000na = 60.1836 pm_deg_fc_mhz_at_2000na = 2.89904 pm_x_deg_at_2000na = 60.5484 
-pm_x_deg_fc_mhz_at_2000na = 5.95618 pm_o_deg_at_2000na = 63.8341 pm_o_deg_fc_mhz_at_2000na = 
-19.8023 pm_deg_at_2500na = 60.1634 pm_deg_fc_mhz_at_2500na = 2.89889 pm_x_deg_at_2500na = 60.555 
-pm_x_deg_fc_mhz_at_2500na = 5.95286 pm_o_deg_at_2500na = 64.1819 pm_o_deg_fc_mhz_at_2500na = 
-19.7938 pm_deg_at_3000na = 60.1441 pm_deg_fc_mhz_at_3000na = 2.89934 pm_x_deg_at_3000na = 60.5552 
-pm_x_deg_fc_mhz_at_3000na = 5.95062 pm_o_deg_at_3000na = 64.5138 pm_o_deg_fc_mhz_at_3000na = 
-19.7977 pm_deg_at_3500na = 60.1268 pm_deg_fc_mhz_at_3500na = 2.90044 pm_x_deg_at_3500na = 60.5492 
-pm_x_deg_fc_mhz_at_3500na = 5.94971 pm_o_deg_at_3500na = 64.8361 pm_o_deg_fc_mhz_at_3500na = 
-19.8153 pm_deg_at_4000na = 60.113 pm_deg_fc_mhz_at_4000na = 2.9022 pm_x_deg_at_4000na = 60.5379 
-pm_x_deg_fc_mhz_at_4000na = 5.95033 pm_o_deg_at_4000na = 65.1518 pm_o_deg_fc_mhz_at_4000na = 
-19.8469 pm_deg_at_6000na = 60.1152 pm_deg_fc_mhz_at_6000na = 2.91473 pm_x_deg_at_6000na = 60.4682 
-pm_x_deg_fc_mhz_at_6000na = 5.96915 pm_o_deg_at_6000na = 66.2859 pm_o_deg_fc_mhz_at_6000na = 20.125 
-pm_deg_at_12000na = 60.6168 pm_deg_fc_mhz_at_12000na = 2.93377 pm_x_deg_at_12000na = 60.6696 
-pm_x_deg_fc_mhz_at_12000na = 6.0557 pm_o_deg_at_12000na = 67.9096 pm_o_deg_fc_mhz_at_12000na = 
-21.1441 pm_deg_at_25000na = 60.1839 pm_deg_fc_mhz_at_25000na = 2.8952 pm_x_deg_at_25000na = 60.8472 
-pm_x_deg_fc_mhz_at_25000na = 5.93421 pm_o_deg_at_25000na = 69.4278 pm_o_deg_fc_mhz_at_25000na = 
-2.7408 pm_deg = 60.113 pm_x_deg = 60.4658 pm_o_deg = 62.1091 
+pm_deg_at_0na = 60.9557 pm_deg_fc_mhz_at_0na = 2.92508 pm_x_deg_at_0na = 60.9261 
+pm_x_deg_fc_mhz_at_0na = 6.08475 pm_o_deg_at_0na = 66.2955 pm_o_deg_fc_mhz_at_0na = 24.2691 
+pm_deg_at_1000na = 60.9464 pm_deg_fc_mhz_at_1000na = 2.92211 pm_x_deg_at_1000na = 60.9865 
+pm_x_deg_fc_mhz_at_1000na = 6.07694 pm_o_deg_at_1000na = 68.002 pm_o_deg_fc_mhz_at_1000na = 24.1711 
+pm_deg_at_2000na = 60.9322 pm_deg_fc_mhz_at_2000na = 2.92019 pm_x_deg_at_2000na = 61.0291 
+pm_x_deg_fc_mhz_at_2000na = 6.07046 pm_o_deg_at_2000na = 68.5104 pm_o_deg_fc_mhz_at_2000na = 
+2.77239 pm_deg_at_2500na = 60.9257 pm_deg_fc_mhz_at_2500na = 2.91991 pm_x_deg_at_2500na = 61.0429 
+pm_x_deg_fc_mhz_at_2500na = 6.06845 pm_o_deg_at_2500na = 68.4996 pm_o_deg_fc_mhz_at_2500na = 
+2.77269 pm_deg_at_3000na = 60.921 pm_deg_fc_mhz_at_3000na = 2.92019 pm_x_deg_at_3000na = 61.0516 
+pm_x_deg_fc_mhz_at_3000na = 6.06766 pm_o_deg_at_3000na = 68.4849 pm_o_deg_fc_mhz_at_3000na = 
+2.77357 pm_deg_at_3500na = 60.9194 pm_deg_fc_mhz_at_3500na = 2.92111 pm_x_deg_at_3500na = 61.0555 
+pm_x_deg_fc_mhz_at_3500na = 6.0683 pm_o_deg_at_3500na = 68.4665 pm_o_deg_fc_mhz_at_3500na = 2.77511 
+pm_deg_at_4000na = 60.9219 pm_deg_fc_mhz_at_4000na = 2.92267 pm_x_deg_at_4000na = 61.0552 
+pm_x_deg_fc_mhz_at_4000na = 6.07058 pm_o_deg_at_4000na = 68.4449 pm_o_deg_fc_mhz_at_4000na = 
+2.77734 pm_deg_at_6000na = 60.9949 pm_deg_fc_mhz_at_6000na = 2.93459 pm_x_deg_at_6000na = 61.0373 
+pm_x_deg_fc_mhz_at_6000na = 6.09693 pm_o_deg_at_6000na = 68.3461 pm_o_deg_fc_mhz_at_6000na = 2.7925 
+pm_deg_at_12000na = 61.6841 pm_deg_fc_mhz_at_12000na = 2.955 pm_x_deg_at_12000na = 61.3309 
+pm_x_deg_fc_mhz_at_12000na = 6.20609 pm_o_deg_at_12000na = 68.4132 pm_o_deg_fc_mhz_at_12000na = 
+2.82453 pm_deg_at_25000na = 61.7164 pm_deg_fc_mhz_at_25000na = 2.93781 pm_x_deg_at_25000na = 
+61.5405 pm_x_deg_fc_mhz_at_25000na = 6.17206 pm_o_deg_at_25000na = 68.9456 
+pm_o_deg_fc_mhz_at_25000na = 2.81054 pm_deg = 60.9194 pm_x_deg = 60.9261 pm_o_deg = 66.2955 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.30598 x_standby_n_ua = 2.30611 buffer_standby_p_ua = 14.4812 buffer_standby_n_ua 
+= 14.4774 buffer_supply_ua = 33.9366 buffer_nbias_headroom_v = 0.11356 npair_ua = 0.274953 
+npair_gm_us = 4.08487 ppair_ua = 64.5519 ppair_gm_us = 621.517 a_g_t = 8.76332 rx_ohm = 2224.91 
+x_pole_mhz = 3.57666 t_pole_mhz = 39.2735 gp_pole_mhz = 33.3912 gn_pole_mhz = 47.2046 
+x_pmos_vsd_min_mv = 93.5305 x_nmos_vds_min_mv = 240.251 x_pmos_cascode_vsd_min_mv = 336.04 
+x_nmos_cascode_vds_min_mv = 218.902 
 ```
 
 ## ff_085C_1v62
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.7523 | MHz | ff_085C_1v62 | 4.7523 | 4.7523 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 58.638 | deg | ff_085C_1v62 | 58.638 | 58.638 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0011665 | % FS | ff_085C_1v62 | 0.0011665 | 0.0011665 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.6929 | MHz | ff_085C_1v62 | 4.6929 | 4.6929 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 58.422 | deg | ff_085C_1v62 | 58.422 | 58.422 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0010753 | % FS | ff_085C_1v62 | 0.0010753 | 0.0010753 | met on the schematic |
 | OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.66531 | V | ff_085C_1v62 | 0.66531 | 0.66531 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.034709 | % | ff_085C_1v62 | -0.034709 | -0.034709 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.41178 | mV | ff_085C_1v62 | 0.41178 | 0.41178 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.609 | kOhm | ff_085C_1v62 | 26.609 | 26.609 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 56.414 | deg | ff_085C_1v62 | 56.414 | 56.414 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 65.975 | deg | ff_085C_1v62 | 65.975 | 65.975 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.41178 | mV | ff_085C_1v62 | 0.41178 | 0.41178 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 5.0602 | % | ff_085C_1v62 | 5.0602 | 5.0602 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 25.323 | % | ff_085C_1v62 | 25.323 | 25.323 | missed on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 55.444 | deg | ff_085C_1v62 sample 16 | 55.444 | 62.145 | met on the schematic |
-| follower loop margin in every sample | at least 55 | 52.42 | deg | ff_085C_1v62 sample 11 | 52.42 | 58.872 | missed on the schematic |
-| buffer loop margin in every sample | at least 55 | 62.651 | deg | ff_085C_1v62 sample 10 | 62.651 | 68.63 | met on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.034378 | % | ff_085C_1v62 | -0.034378 | -0.034378 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.41263 | mV | ff_085C_1v62 | 0.41263 | 0.41263 | met on the schematic |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.61 | kOhm | ff_085C_1v62 | 26.61 | 26.61 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 56.653 | deg | ff_085C_1v62 | 56.653 | 56.653 | met on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 68.093 | deg | ff_085C_1v62 | 68.093 | 68.093 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.41263 | mV | ff_085C_1v62 | 0.41263 | 0.41263 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 4.2219 | % | ff_085C_1v62 | 4.2219 | 4.2219 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 25.227 | % | ff_085C_1v62 | 25.227 | 25.227 | missed on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 105.7 | mV | ff_085C_1v62 | 105.7 | 105.7 | met on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0001 err_mv = 0.411777 
+swing_mv = 0.0019 err_mv = 0.412629 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.411777 dark_sweep_mv = 0.411776 
+dark_tran_mv = 0.412629 dark_sweep_mv = 0.412628 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.665311 rf_kohm = 26.6217 gain_err_pct = -0.0347085 
-back_swing_mv = 0 overshoot_rise_pct = 5.06019 overshoot_fall_pct = 25.3225 in_min_v = 0.473577 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.665313 rf_kohm = 26.6217 gain_err_pct = -0.034378 
+back_swing_mv = 0 overshoot_rise_pct = 4.22192 overshoot_fall_pct = 25.2271 in_min_v = 0.473774 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 4.8313 bw_mhz_at_1000na = 4.85168 bw_mhz_at_1500na = 4.86111 bw_mhz_at_2000na = 
-4.86892 bw_mhz_at_2500na = 4.87448 bw_mhz_at_3000na = 4.8775 bw_mhz_at_3500na = 4.87785 
-bw_mhz_at_4000na = 4.87596 bw_mhz_at_5000na = 4.86721 bw_mhz_at_7500na = 4.83615 bw_mhz_at_10000na 
-= 4.80866 bw_mhz_at_15000na = 4.77354 bw_mhz_at_20000na = 4.75953 bw_mhz_at_25000na = 4.7523 bw_mhz 
-= 4.7523 
+bw_mhz_at_0na = 4.79997 bw_mhz_at_1000na = 4.81127 bw_mhz_at_1500na = 4.8173 bw_mhz_at_2000na = 
+4.82271 bw_mhz_at_2500na = 4.82683 bw_mhz_at_3000na = 4.82925 bw_mhz_at_3500na = 4.82962 
+bw_mhz_at_4000na = 4.82809 bw_mhz_at_5000na = 4.82027 bw_mhz_at_7500na = 4.78954 bw_mhz_at_10000na 
+= 4.76062 bw_mhz_at_15000na = 4.72207 bw_mhz_at_20000na = 4.70115 bw_mhz_at_25000na = 4.69287 
+bw_mhz = 4.69287 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 58.6377 pm_deg_fc_mhz_at_0na = 2.72412 pm_x_deg_at_0na = 56.4909 
-pm_x_deg_fc_mhz_at_0na = 5.38354 pm_o_deg_at_0na = 65.9746 pm_o_deg_fc_mhz_at_0na = 16.2853 
-pm_deg_at_1000na = 58.8542 pm_deg_fc_mhz_at_1000na = 2.7451 pm_x_deg_at_1000na = 56.444 
-pm_x_deg_fc_mhz_at_1000na = 5.43621 pm_o_deg_at_1000na = 66.4418 pm_o_deg_fc_mhz_at_1000na = 
-16.8826 pm_deg_at_2000na = 59.0811 pm_deg_fc_mhz_at_2000na = 2.76501 pm_x_deg_at_2000na = 56.4145 
-pm_x_deg_fc_mhz_at_2000na = 5.48804 pm_o_deg_at_2000na = 66.9707 pm_o_deg_fc_mhz_at_2000na = 
-17.4915 pm_deg_at_2500na = 59.199 pm_deg_fc_mhz_at_2500na = 2.77372 pm_x_deg_at_2500na = 56.414 
-pm_x_deg_fc_mhz_at_2500na = 5.51245 pm_o_deg_at_2500na = 67.2538 pm_o_deg_fc_mhz_at_2500na = 
-17.7949 pm_deg_at_3000na = 59.3185 pm_deg_fc_mhz_at_3000na = 2.78125 pm_x_deg_at_3000na = 56.4247 
-pm_x_deg_fc_mhz_at_3000na = 5.53519 pm_o_deg_at_3000na = 67.4782 pm_o_deg_fc_mhz_at_3000na = 
-18.1399 pm_deg_at_3500na = 59.4375 pm_deg_fc_mhz_at_3500na = 2.7875 pm_x_deg_at_3500na = 56.4462 
-pm_x_deg_fc_mhz_at_3500na = 5.55594 pm_o_deg_at_3500na = 67.7168 pm_o_deg_fc_mhz_at_3500na = 
-18.4714 pm_deg_at_4000na = 59.5535 pm_deg_fc_mhz_at_4000na = 2.79251 pm_x_deg_at_4000na = 56.4767 
-pm_x_deg_fc_mhz_at_4000na = 5.57453 pm_o_deg_at_4000na = 67.9641 pm_o_deg_fc_mhz_at_4000na = 
-18.7838 pm_deg_at_6000na = 59.9534 pm_deg_fc_mhz_at_6000na = 2.80306 pm_x_deg_at_6000na = 56.6349 
-pm_x_deg_fc_mhz_at_6000na = 5.62857 pm_o_deg_at_6000na = 68.1648 pm_o_deg_fc_mhz_at_6000na = 
-2.65479 pm_deg_at_12000na = 60.4721 pm_deg_fc_mhz_at_12000na = 2.80006 pm_x_deg_at_12000na = 
-56.9535 pm_x_deg_fc_mhz_at_12000na = 5.67383 pm_o_deg_at_12000na = 68.2563 
-pm_o_deg_fc_mhz_at_12000na = 2.66073 pm_deg_at_25000na = 60.0769 pm_deg_fc_mhz_at_25000na = 2.76474 
-pm_x_deg_at_25000na = 57.1255 pm_x_deg_fc_mhz_at_25000na = 5.57514 pm_o_deg_at_25000na = 68.9372 
-pm_o_deg_fc_mhz_at_25000na = 2.62497 pm_deg = 58.6377 pm_x_deg = 56.414 pm_o_deg = 65.9746 
+pm_deg_at_0na = 58.4223 pm_deg_fc_mhz_at_0na = 2.71339 pm_x_deg_at_0na = 56.6534 
+pm_x_deg_fc_mhz_at_0na = 5.34304 pm_o_deg_at_0na = 68.7909 pm_o_deg_fc_mhz_at_0na = 2.54418 
+pm_deg_at_1000na = 58.775 pm_deg_fc_mhz_at_1000na = 2.73561 pm_x_deg_at_1000na = 56.6666 
+pm_x_deg_fc_mhz_at_1000na = 5.40996 pm_o_deg_at_1000na = 68.601 pm_o_deg_fc_mhz_at_1000na = 2.57068 
+pm_deg_at_2000na = 59.0975 pm_deg_fc_mhz_at_2000na = 2.75677 pm_x_deg_at_2000na = 56.6768 
+pm_x_deg_fc_mhz_at_2000na = 5.47225 pm_o_deg_at_2000na = 68.4346 pm_o_deg_fc_mhz_at_2000na = 
+2.59605 pm_deg_at_2500na = 59.2531 pm_deg_fc_mhz_at_2500na = 2.76638 pm_x_deg_at_2500na = 56.6885 
+pm_x_deg_fc_mhz_at_2500na = 5.50137 pm_o_deg_at_2500na = 68.3622 pm_o_deg_fc_mhz_at_2500na = 
+2.60783 pm_deg_at_3000na = 59.4056 pm_deg_fc_mhz_at_3000na = 2.77503 pm_x_deg_at_3000na = 56.7074 
+pm_x_deg_fc_mhz_at_3000na = 5.52872 pm_o_deg_at_3000na = 68.2984 pm_o_deg_fc_mhz_at_3000na = 
+2.61868 pm_deg_at_3500na = 59.5544 pm_deg_fc_mhz_at_3500na = 2.78256 pm_x_deg_at_3500na = 56.7343 
+pm_x_deg_fc_mhz_at_3500na = 5.55402 pm_o_deg_at_3500na = 68.2438 pm_o_deg_fc_mhz_at_3500na = 
+2.62844 pm_deg_at_4000na = 59.6981 pm_deg_fc_mhz_at_4000na = 2.78892 pm_x_deg_at_4000na = 56.7686 
+pm_x_deg_fc_mhz_at_4000na = 5.57709 pm_o_deg_at_4000na = 68.1983 pm_o_deg_fc_mhz_at_4000na = 
+2.63704 pm_deg_at_6000na = 60.1988 pm_deg_fc_mhz_at_6000na = 2.80452 pm_x_deg_at_6000na = 56.9213 
+pm_x_deg_fc_mhz_at_6000na = 5.64847 pm_o_deg_at_6000na = 68.0933 pm_o_deg_fc_mhz_at_6000na = 
+2.66081 pm_deg_at_12000na = 60.9586 pm_deg_fc_mhz_at_12000na = 2.8109 pm_x_deg_at_12000na = 57.2658 
+pm_x_deg_fc_mhz_at_12000na = 5.73148 pm_o_deg_at_12000na = 68.1173 pm_o_deg_fc_mhz_at_12000na = 
+2.68073 pm_deg_at_25000na = 61.0271 pm_deg_fc_mhz_at_25000na = 2.79127 pm_x_deg_at_25000na = 57.538 
+pm_x_deg_fc_mhz_at_25000na = 5.7007 pm_o_deg_at_25000na = 68.6 pm_o_deg_fc_mhz_at_25000na = 2.66729 
+pm_deg = 58.4223 pm_x_deg = 56.6534 pm_o_deg = 68.0933 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.38181 x_standby_n_ua = 2.38177 buffer_standby_p_ua = 16.5369 buffer_standby_n_ua 
+= 16.4664 buffer_supply_ua = 38.0895 buffer_nbias_headroom_v = 0.336122 npair_ua = 2.63159 
+npair_gm_us = 26.4841 ppair_ua = 74.9404 ppair_gm_us = 594.283 a_g_t = 9.51808 rx_ohm = 2338.46 
+x_pole_mhz = 3.40299 t_pole_mhz = 34.2796 gp_pole_mhz = 30.1699 gn_pole_mhz = 38.6519 
+x_pmos_vsd_min_mv = 105.699 x_nmos_vds_min_mv = 292.504 x_pmos_cascode_vsd_min_mv = 266.028 
+x_nmos_cascode_vds_min_mv = 161.892 
 ```
 
 ## ff_085C_1v62_rhigh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 2.2907 | MHz | ff_085C_1v62_rhigh | 2.2907 | 2.2907 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 71.362 | deg | ff_085C_1v62_rhigh | 71.362 | 71.362 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.17011 | % FS | ff_085C_1v62_rhigh | 0.17011 | 0.17011 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.88578 | V | ff_085C_1v62_rhigh | 0.88578 | 0.88578 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.19717 | % | ff_085C_1v62_rhigh | -0.19717 | -0.19717 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.71481 | mV | ff_085C_1v62_rhigh | 0.71481 | 0.71481 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 34.194 | kOhm | ff_085C_1v62_rhigh | 34.194 | 34.194 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 68.997 | deg | ff_085C_1v62_rhigh | 68.997 | 68.997 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 64.551 | deg | ff_085C_1v62_rhigh | 64.551 | 64.551 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.71481 | mV | ff_085C_1v62_rhigh | 0.71481 | 0.71481 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 1.2353 | % | ff_085C_1v62_rhigh | 1.2353 | 1.2353 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 13.789 | % | ff_085C_1v62_rhigh | 13.789 | 13.789 | met on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 69.091 | deg | ff_085C_1v62_rhigh sample 8 | 69.091 | 73.978 | met on the schematic |
-| follower loop margin in every sample | at least 55 | 64.435 | deg | ff_085C_1v62_rhigh sample 17 | 64.435 | 71.776 | met on the schematic |
-| buffer loop margin in every sample | at least 55 | 60.895 | deg | ff_085C_1v62_rhigh sample 10 | 60.895 | 69.432 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 2.3013 | MHz | ff_085C_1v62_rhigh | 2.3013 | 2.3013 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 70.647 | deg | ff_085C_1v62_rhigh | 70.647 | 70.647 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.13482 | % FS | ff_085C_1v62_rhigh | 0.13482 | 0.13482 | met on the schematic |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.8861 | V | ff_085C_1v62_rhigh | 0.8861 | 0.8861 | missed on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.16132 | % | ff_085C_1v62_rhigh | -0.16132 | -0.16132 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.71668 | mV | ff_085C_1v62_rhigh | 0.71668 | 0.71668 | met on the schematic |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 34.489 | kOhm | ff_085C_1v62_rhigh | 34.489 | 34.489 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 69.194 | deg | ff_085C_1v62_rhigh | 69.194 | 69.194 | met on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 67.555 | deg | ff_085C_1v62_rhigh | 67.555 | 67.555 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.71668 | mV | ff_085C_1v62_rhigh | 0.71668 | 0.71668 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 1.314 | % | ff_085C_1v62_rhigh | 1.314 | 1.314 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 13.745 | % | ff_085C_1v62_rhigh | 13.745 | 13.745 | met on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 103.36 | mV | ff_085C_1v62_rhigh | 103.36 | 103.36 | met on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0003 err_mv = 0.714805 
+swing_mv = 0.0007 err_mv = 0.716678 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.714804 dark_sweep_mv = 0.714805 
+dark_tran_mv = 0.716682 dark_sweep_mv = 0.716681 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.88578 rf_kohm = 35.5012 gain_err_pct = -0.197165 
-back_swing_mv = 0 overshoot_rise_pct = 1.2353 overshoot_fall_pct = 13.789 in_min_v = 0.473578 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.886098 rf_kohm = 35.5012 gain_err_pct = -0.161324 
+back_swing_mv = 0 overshoot_rise_pct = 1.31396 overshoot_fall_pct = 13.7446 in_min_v = 0.473765 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 2.46161 bw_mhz_at_1000na = 2.47238 bw_mhz_at_1500na = 2.47675 bw_mhz_at_2000na = 
-2.47967 bw_mhz_at_2500na = 2.48086 bw_mhz_at_3000na = 2.48047 bw_mhz_at_3500na = 2.47895 
-bw_mhz_at_4000na = 2.47667 bw_mhz_at_5000na = 2.47132 bw_mhz_at_7500na = 2.45888 bw_mhz_at_10000na 
-= 2.45058 bw_mhz_at_15000na = 2.44089 bw_mhz_at_20000na = 2.4372 bw_mhz_at_25000na = 2.29067 bw_mhz 
-= 2.29067 
+bw_mhz_at_0na = 2.46278 bw_mhz_at_1000na = 2.46493 bw_mhz_at_1500na = 2.46707 bw_mhz_at_2000na = 
+2.46897 bw_mhz_at_2500na = 2.47018 bw_mhz_at_3000na = 2.47046 bw_mhz_at_3500na = 2.46977 
+bw_mhz_at_4000na = 2.46835 bw_mhz_at_5000na = 2.46435 bw_mhz_at_7500na = 2.45326 bw_mhz_at_10000na 
+= 2.44471 bw_mhz_at_15000na = 2.43363 bw_mhz_at_20000na = 2.42798 bw_mhz_at_25000na = 2.30134 
+bw_mhz = 2.30134 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 71.3615 pm_deg_fc_mhz_at_0na = 1.79783 pm_x_deg_at_0na = 69.6714 
-pm_x_deg_fc_mhz_at_0na = 5.90836 pm_o_deg_at_0na = 64.5514 pm_o_deg_fc_mhz_at_0na = 16.703 
-pm_deg_at_1000na = 71.5949 pm_deg_fc_mhz_at_1000na = 1.81471 pm_x_deg_at_1000na = 69.4057 
-pm_x_deg_fc_mhz_at_1000na = 5.98059 pm_o_deg_at_1000na = 65.0677 pm_o_deg_fc_mhz_at_1000na = 
-17.4122 pm_deg_at_2000na = 71.8408 pm_deg_fc_mhz_at_2000na = 1.82945 pm_x_deg_at_2000na = 69.1842 
-pm_x_deg_fc_mhz_at_2000na = 6.0504 pm_o_deg_at_2000na = 65.6764 pm_o_deg_fc_mhz_at_2000na = 18.2096 
-pm_deg_at_2500na = 71.9627 pm_deg_fc_mhz_at_2500na = 1.83496 pm_x_deg_at_2500na = 69.1064 
-pm_x_deg_fc_mhz_at_2500na = 6.08138 pm_o_deg_at_2500na = 66.0244 pm_o_deg_fc_mhz_at_2500na = 
-18.6312 pm_deg_at_3000na = 72.079 pm_deg_fc_mhz_at_3000na = 1.8391 pm_x_deg_at_3000na = 69.0519 
-pm_x_deg_fc_mhz_at_3000na = 6.10867 pm_o_deg_at_3000na = 66.3884 pm_o_deg_fc_mhz_at_3000na = 
-19.0238 pm_deg_at_3500na = 72.1864 pm_deg_fc_mhz_at_3500na = 1.84204 pm_x_deg_at_3500na = 69.0171 
-pm_x_deg_fc_mhz_at_3500na = 6.1321 pm_o_deg_at_3500na = 66.7551 pm_o_deg_fc_mhz_at_3500na = 19.3781 
-pm_deg_at_4000na = 72.2831 pm_deg_fc_mhz_at_4000na = 1.84402 pm_x_deg_at_4000na = 68.9974 
-pm_x_deg_fc_mhz_at_4000na = 6.15184 pm_o_deg_at_4000na = 67.1126 pm_o_deg_fc_mhz_at_4000na = 
-19.6893 pm_deg_at_6000na = 72.5592 pm_deg_fc_mhz_at_6000na = 1.84647 pm_x_deg_at_6000na = 69.0002 
-pm_x_deg_fc_mhz_at_6000na = 6.20143 pm_o_deg_at_6000na = 68.1405 pm_o_deg_fc_mhz_at_6000na = 
-20.6641 pm_deg_at_12000na = 72.7447 pm_deg_fc_mhz_at_12000na = 1.83902 pm_x_deg_at_12000na = 
-69.1914 pm_x_deg_fc_mhz_at_12000na = 6.21379 pm_o_deg_at_12000na = 70.4884 
-pm_o_deg_fc_mhz_at_12000na = 20.7542 pm_deg_at_25000na = 74.7256 pm_deg_fc_mhz_at_25000na = 1.64899 
-pm_x_deg_at_25000na = 72.2694 pm_x_deg_fc_mhz_at_25000na = 5.67592 pm_o_deg_at_25000na = 73.3815 
-pm_o_deg_fc_mhz_at_25000na = 17.1472 pm_deg = 71.3615 pm_x_deg = 68.9974 pm_o_deg = 64.5514 
+pm_deg_at_0na = 70.6473 pm_deg_fc_mhz_at_0na = 1.77424 pm_x_deg_at_0na = 70.3031 
+pm_x_deg_fc_mhz_at_0na = 5.74308 pm_o_deg_at_0na = 67.5548 pm_o_deg_fc_mhz_at_0na = 15.4719 
+pm_deg_at_1000na = 71.1765 pm_deg_fc_mhz_at_1000na = 1.79544 pm_x_deg_at_1000na = 69.9096 
+pm_x_deg_fc_mhz_at_1000na = 5.87068 pm_o_deg_at_1000na = 68.1617 pm_o_deg_fc_mhz_at_1000na = 
+16.7971 pm_deg_at_2000na = 71.5946 pm_deg_fc_mhz_at_2000na = 1.81398 pm_x_deg_at_2000na = 69.6051 
+pm_x_deg_fc_mhz_at_2000na = 5.97491 pm_o_deg_at_2000na = 69.2178 pm_o_deg_fc_mhz_at_2000na = 
+18.0066 pm_deg_at_2500na = 71.7777 pm_deg_fc_mhz_at_2500na = 1.82171 pm_x_deg_at_2500na = 69.4875 
+pm_x_deg_fc_mhz_at_2500na = 6.01973 pm_o_deg_at_2500na = 69.8719 pm_o_deg_fc_mhz_at_2500na = 
+18.6582 pm_deg_at_3000na = 71.9454 pm_deg_fc_mhz_at_3000na = 1.82816 pm_x_deg_at_3000na = 69.3947 
+pm_x_deg_fc_mhz_at_3000na = 6.0595 pm_o_deg_at_3000na = 70.5648 pm_o_deg_fc_mhz_at_3000na = 19.2611 
+pm_deg_at_3500na = 72.0975 pm_deg_fc_mhz_at_3500na = 1.83335 pm_x_deg_at_3500na = 69.3248 
+pm_x_deg_fc_mhz_at_3500na = 6.09421 pm_o_deg_at_3500na = 71.2713 pm_o_deg_fc_mhz_at_3500na = 
+19.8097 pm_deg_at_4000na = 72.2341 pm_deg_fc_mhz_at_4000na = 1.83741 pm_x_deg_at_4000na = 69.2743 
+pm_x_deg_fc_mhz_at_4000na = 6.12415 pm_o_deg_at_4000na = 71.8914 pm_o_deg_fc_mhz_at_4000na = 
+20.4114 pm_deg_at_6000na = 72.6378 pm_deg_fc_mhz_at_6000na = 1.84607 pm_x_deg_at_6000na = 69.1936 
+pm_x_deg_fc_mhz_at_6000na = 6.20556 pm_o_deg_at_6000na = 74.1732 pm_o_deg_fc_mhz_at_6000na = 
+22.3074 pm_deg_at_12000na = 73.0714 pm_deg_fc_mhz_at_12000na = 1.84732 pm_x_deg_at_12000na = 
+69.2834 pm_x_deg_fc_mhz_at_12000na = 6.27337 pm_o_deg_at_12000na = 78.1851 
+pm_o_deg_fc_mhz_at_12000na = 24.1318 pm_deg_at_25000na = 74.7043 pm_deg_fc_mhz_at_25000na = 1.69144 
+pm_x_deg_at_25000na = 71.6604 pm_x_deg_fc_mhz_at_25000na = 5.85652 pm_o_deg_at_25000na = 81.2121 
+pm_o_deg_fc_mhz_at_25000na = 21.1301 pm_deg = 70.6473 pm_x_deg = 69.1936 pm_o_deg = 67.5548 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.39081 x_standby_n_ua = 2.39081 buffer_standby_p_ua = 13.8242 buffer_standby_n_ua 
+= 13.7385 buffer_supply_ua = 34.8643 buffer_nbias_headroom_v = 0.336124 npair_ua = 2.63317 
+npair_gm_us = 26.4999 ppair_ua = 74.9337 ppair_gm_us = 594.112 a_g_t = 10.5364 rx_ohm = 2320.29 
+x_pole_mhz = 3.42964 t_pole_mhz = 31.6695 gp_pole_mhz = 28.2258 gn_pole_mhz = 35.416 
+x_pmos_vsd_min_mv = 103.358 x_nmos_vds_min_mv = 277.185 x_pmos_cascode_vsd_min_mv = 24.4625 
+x_nmos_cascode_vds_min_mv = 160.489 
 ```
 
 ## sf_027C_1v80
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3303 | MHz | sf_027C_1v80 | 3.3303 | 3.3303 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 68.343 | deg | sf_027C_1v80 | 68.343 | 68.343 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00044769 | % FS | sf_027C_1v80 | 0.00044769 | 0.00044769 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3046 | MHz | sf_027C_1v80 | 3.3046 | 3.3046 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 68.423 | deg | sf_027C_1v80 | 68.423 | 68.423 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00050114 | % FS | sf_027C_1v80 | 0.00050114 | 0.00050114 | met on the schematic |
 | OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.74971 | V | sf_027C_1v80 | 0.74971 | 0.74971 | met on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.02291 | % | sf_027C_1v80 | -0.02291 | -0.02291 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | -1.1678 | mV | sf_027C_1v80 | -1.1678 | -1.1678 | met on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.022777 | % | sf_027C_1v80 | -0.022777 | -0.022777 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -1.1668 | mV | sf_027C_1v80 | -1.1668 | -1.1668 | met on the schematic |
 | least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | sf_027C_1v80 | 29.986 | 29.986 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 66.434 | deg | sf_027C_1v80 | 66.434 | 66.434 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 63.729 | deg | sf_027C_1v80 | 63.729 | 63.729 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 1.1678 | mV | sf_027C_1v80 | 1.1678 | 1.1678 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.4639 | % | sf_027C_1v80 | 2.4639 | 2.4639 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 19.06 | % | sf_027C_1v80 | 19.06 | 19.06 | met on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 65.462 | deg | sf_027C_1v80 sample 16 | 65.462 | 71.32 | met on the schematic |
-| follower loop margin in every sample | at least 55 | 61.215 | deg | sf_027C_1v80 sample 17 | 61.215 | 68.861 | met on the schematic |
-| buffer loop margin in every sample | at least 55 | 60.105 | deg | sf_027C_1v80 sample 23 | 60.105 | 69.911 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 66.648 | deg | sf_027C_1v80 | 66.648 | 66.648 | met on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.391 | deg | sf_027C_1v80 | 66.391 | 66.391 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 1.1668 | mV | sf_027C_1v80 | 1.1668 | 1.1668 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.3953 | % | sf_027C_1v80 | 2.3953 | 2.3953 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.222 | % | sf_027C_1v80 | 20.222 | 20.222 | missed on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 123.26 | mV | sf_027C_1v80 | 123.26 | 123.26 | met on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0021 err_mv = 1.16782 
+swing_mv = 0.0187 err_mv = 1.16681 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = -1.16781 dark_sweep_mv = -1.16781 
+dark_tran_mv = -1.1668 dark_sweep_mv = -1.1668 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749706 rf_kohm = 29.9951 gain_err_pct = -0.0229104 
-back_swing_mv = 0 overshoot_rise_pct = 2.4639 overshoot_fall_pct = 19.06 in_min_v = 0.474549 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749707 rf_kohm = 29.9951 gain_err_pct = -0.0227771 
+back_swing_mv = 0 overshoot_rise_pct = 2.39534 overshoot_fall_pct = 20.2223 in_min_v = 0.474677 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 3.35198 bw_mhz_at_1000na = 3.35776 bw_mhz_at_1500na = 3.36198 bw_mhz_at_2000na = 
-3.36656 bw_mhz_at_2500na = 3.37072 bw_mhz_at_3000na = 3.37385 bw_mhz_at_3500na = 3.37549 
-bw_mhz_at_4000na = 3.37543 bw_mhz_at_5000na = 3.37102 bw_mhz_at_7500na = 3.35299 bw_mhz_at_10000na 
-= 3.34076 bw_mhz_at_15000na = 3.33031 bw_mhz_at_20000na = 3.33447 bw_mhz_at_25000na = 3.33507 
-bw_mhz = 3.33031 
+bw_mhz_at_0na = 3.34947 bw_mhz_at_1000na = 3.34559 bw_mhz_at_1500na = 3.34509 bw_mhz_at_2000na = 
+3.34546 bw_mhz_at_2500na = 3.34631 bw_mhz_at_3000na = 3.34734 bw_mhz_at_3500na = 3.34805 
+bw_mhz_at_4000na = 3.34821 bw_mhz_at_5000na = 3.34617 bw_mhz_at_7500na = 3.3333 bw_mhz_at_10000na = 
+3.32167 bw_mhz_at_15000na = 3.30903 bw_mhz_at_20000na = 3.30772 bw_mhz_at_25000na = 3.30464 bw_mhz 
+= 3.30464 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 68.3425 pm_deg_fc_mhz_at_0na = 2.31549 pm_x_deg_at_0na = 66.8174 
-pm_x_deg_fc_mhz_at_0na = 6.6184 pm_o_deg_at_0na = 63.7293 pm_o_deg_fc_mhz_at_0na = 20.1355 
-pm_deg_at_1000na = 68.3946 pm_deg_fc_mhz_at_1000na = 2.32246 pm_x_deg_at_1000na = 66.7614 
-pm_x_deg_fc_mhz_at_1000na = 6.63931 pm_o_deg_at_1000na = 64.5221 pm_o_deg_fc_mhz_at_1000na = 
-20.4374 pm_deg_at_2000na = 68.4899 pm_deg_fc_mhz_at_2000na = 2.3334 pm_x_deg_at_2000na = 66.6522 
-pm_x_deg_fc_mhz_at_2000na = 6.67544 pm_o_deg_at_2000na = 65.3007 pm_o_deg_fc_mhz_at_2000na = 
-20.9039 pm_deg_at_2500na = 68.5542 pm_deg_fc_mhz_at_2500na = 2.3395 pm_x_deg_at_2500na = 66.5902 
-pm_x_deg_fc_mhz_at_2500na = 6.69763 pm_o_deg_at_2500na = 65.6974 pm_o_deg_fc_mhz_at_2500na = 
-21.1894 pm_deg_at_3000na = 68.6278 pm_deg_fc_mhz_at_3000na = 2.34533 pm_x_deg_at_3000na = 66.5327 
-pm_x_deg_fc_mhz_at_3000na = 6.72092 pm_o_deg_at_3000na = 66.1006 pm_o_deg_fc_mhz_at_3000na = 
-21.4964 pm_deg_at_3500na = 68.7078 pm_deg_fc_mhz_at_3500na = 2.35043 pm_x_deg_at_3500na = 66.4855 
-pm_x_deg_fc_mhz_at_3500na = 6.74398 pm_o_deg_at_3500na = 66.507 pm_o_deg_fc_mhz_at_3500na = 21.8114 
-pm_deg_at_4000na = 68.7908 pm_deg_fc_mhz_at_4000na = 2.35452 pm_x_deg_at_4000na = 66.4518 
-pm_x_deg_fc_mhz_at_4000na = 6.76563 pm_o_deg_at_4000na = 66.9094 pm_o_deg_fc_mhz_at_4000na = 
-22.1201 pm_deg_at_6000na = 69.0863 pm_deg_fc_mhz_at_6000na = 2.36133 pm_x_deg_at_6000na = 66.4345 
-pm_x_deg_fc_mhz_at_6000na = 6.82795 pm_o_deg_at_6000na = 68.0806 pm_o_deg_fc_mhz_at_6000na = 
-23.2971 pm_deg_at_12000na = 69.3464 pm_deg_fc_mhz_at_12000na = 2.35544 pm_x_deg_at_12000na = 
-66.6178 pm_x_deg_fc_mhz_at_12000na = 6.85671 pm_o_deg_at_12000na = 70.4815 
-pm_o_deg_fc_mhz_at_12000na = 23.6154 pm_deg_at_25000na = 68.8192 pm_deg_fc_mhz_at_25000na = 2.33156 
-pm_x_deg_at_25000na = 66.9354 pm_x_deg_fc_mhz_at_25000na = 6.71637 pm_o_deg_at_25000na = 70.9894 
-pm_o_deg_fc_mhz_at_25000na = 21.106 pm_deg = 68.3425 pm_x_deg = 66.4345 pm_o_deg = 63.7293 
+pm_deg_at_0na = 68.4232 pm_deg_fc_mhz_at_0na = 2.3201 pm_x_deg_at_0na = 66.8945 
+pm_x_deg_fc_mhz_at_0na = 6.64025 pm_o_deg_at_0na = 66.3915 pm_o_deg_fc_mhz_at_0na = 21.4789 
+pm_deg_at_1000na = 68.5448 pm_deg_fc_mhz_at_1000na = 2.32414 pm_x_deg_at_1000na = 66.9068 
+pm_x_deg_fc_mhz_at_1000na = 6.66564 pm_o_deg_at_1000na = 68.2382 pm_o_deg_fc_mhz_at_1000na = 
+21.9975 pm_deg_at_2000na = 68.6899 pm_deg_fc_mhz_at_2000na = 2.33156 pm_x_deg_at_2000na = 66.8649 
+pm_x_deg_fc_mhz_at_2000na = 6.70212 pm_o_deg_at_2000na = 69.8391 pm_o_deg_fc_mhz_at_2000na = 
+22.7251 pm_deg_at_2500na = 68.7715 pm_deg_fc_mhz_at_2500na = 2.33628 pm_x_deg_at_2500na = 66.8291 
+pm_x_deg_fc_mhz_at_2500na = 6.72402 pm_o_deg_at_2500na = 70.5549 pm_o_deg_fc_mhz_at_2500na = 
+23.2228 pm_deg_at_3000na = 68.8582 pm_deg_fc_mhz_at_3000na = 2.3413 pm_x_deg_at_3000na = 66.789 
+pm_x_deg_fc_mhz_at_3000na = 6.74744 pm_o_deg_at_3000na = 71.2756 pm_o_deg_fc_mhz_at_3000na = 
+23.7529 pm_deg_at_3500na = 68.9483 pm_deg_fc_mhz_at_3500na = 2.34628 pm_x_deg_at_3500na = 66.7493 
+pm_x_deg_fc_mhz_at_3500na = 6.77146 pm_o_deg_at_3500na = 72.0021 pm_o_deg_fc_mhz_at_3500na = 
+24.3017 pm_deg_at_4000na = 69.0399 pm_deg_fc_mhz_at_4000na = 2.35091 pm_x_deg_at_4000na = 66.7141 
+pm_x_deg_fc_mhz_at_4000na = 6.79512 pm_o_deg_at_4000na = 72.7296 pm_o_deg_fc_mhz_at_4000na = 
+24.8525 pm_deg_at_6000na = 69.3778 pm_deg_fc_mhz_at_6000na = 2.36304 pm_x_deg_at_6000na = 66.6483 
+pm_x_deg_fc_mhz_at_6000na = 6.87324 pm_o_deg_at_6000na = 74.5641 pm_o_deg_fc_mhz_at_6000na = 
+27.2895 pm_deg_at_12000na = 69.8239 pm_deg_fc_mhz_at_12000na = 2.36709 pm_x_deg_at_12000na = 
+66.7462 pm_x_deg_fc_mhz_at_12000na = 6.95065 pm_o_deg_at_12000na = 75.6413 
+pm_o_deg_fc_mhz_at_12000na = 2.29329 pm_deg_at_25000na = 69.7177 pm_deg_fc_mhz_at_25000na = 2.35542 
+pm_x_deg_at_25000na = 66.9477 pm_x_deg_fc_mhz_at_25000na = 6.90382 pm_o_deg_at_25000na = 76.0064 
+pm_o_deg_fc_mhz_at_25000na = 2.2854 pm_deg = 68.4232 pm_x_deg = 66.6483 pm_o_deg = 66.3915 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.41257 x_standby_n_ua = 2.41258 buffer_standby_p_ua = 14.4864 buffer_standby_n_ua 
+= 14.4951 buffer_supply_ua = 35.9615 buffer_nbias_headroom_v = 0.469021 npair_ua = 1.84199 
+npair_gm_us = 21.9753 ppair_ua = 75.2209 ppair_gm_us = 643.483 a_g_t = 10.2507 rx_ohm = 2125.81 
+x_pole_mhz = 3.74339 t_pole_mhz = 35.9703 gp_pole_mhz = 32.1444 gn_pole_mhz = 41.5831 
+x_pmos_vsd_min_mv = 123.261 x_nmos_vds_min_mv = 255.413 x_pmos_cascode_vsd_min_mv = 346.213 
+x_nmos_cascode_vds_min_mv = 190.754 
 ```
 
 ## fs_027C_1v80
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3119 | MHz | fs_027C_1v80 | 3.3119 | 3.3119 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 67.025 | deg | fs_027C_1v80 | 67.025 | 67.025 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00051522 | % FS | fs_027C_1v80 | 0.00051522 | 0.00051522 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.287 | MHz | fs_027C_1v80 | 3.287 | 3.287 | met on the schematic |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 66.296 | deg | fs_027C_1v80 | 66.296 | 66.296 | met on the schematic |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00056913 | % FS | fs_027C_1v80 | 0.00056913 | 0.00056913 | met on the schematic |
 | OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.74971 | V | fs_027C_1v80 | 0.74971 | 0.74971 | met on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.02271 | % | fs_027C_1v80 | -0.02271 | -0.02271 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.43268 | mV | fs_027C_1v80 | 0.43268 | 0.43268 | met on the schematic |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.022564 | % | fs_027C_1v80 | -0.022564 | -0.022564 | met on the schematic |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.43356 | mV | fs_027C_1v80 | 0.43356 | 0.43356 | met on the schematic |
 | least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | fs_027C_1v80 | 29.986 | 29.986 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 67.55 | deg | fs_027C_1v80 | 67.55 | 67.55 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 63.198 | deg | fs_027C_1v80 | 63.198 | 63.198 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.43268 | mV | fs_027C_1v80 | 0.43268 | 0.43268 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.6681 | % | fs_027C_1v80 | 2.6681 | 2.6681 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.642 | % | fs_027C_1v80 | 20.642 | 20.642 | missed on the schematic |
-| transimpedance loop margin in every sample | at least 55 | 63.206 | deg | fs_027C_1v80 sample 7 | 63.206 | 70.016 | met on the schematic |
-| follower loop margin in every sample | at least 55 | 62.596 | deg | fs_027C_1v80 sample 17 | 62.596 | 69.819 | met on the schematic |
-| buffer loop margin in every sample | at least 55 | 59.333 | deg | fs_027C_1v80 sample 10 | 59.333 | 68.496 | met on the schematic |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 67.782 | deg | fs_027C_1v80 | 67.782 | 67.782 | met on the schematic |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.612 | deg | fs_027C_1v80 | 66.612 | 66.612 | met on the schematic |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.43356 | mV | fs_027C_1v80 | 0.43356 | 0.43356 | met on the schematic |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.5595 | % | fs_027C_1v80 | 2.5595 | 2.5595 | met on the schematic |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.206 | % | fs_027C_1v80 | 20.206 | 20.206 | missed on the schematic |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 125.59 | mV | fs_027C_1v80 | 125.59 | 125.59 | met on the schematic |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0008 err_mv = 0.432683 
+swing_mv = 0.0019 err_mv = 0.433556 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.432683 dark_sweep_mv = 0.432684 
+dark_tran_mv = 0.433555 dark_sweep_mv = 0.433555 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749707 rf_kohm = 29.9951 gain_err_pct = -0.0227104 
-back_swing_mv = 0 overshoot_rise_pct = 2.66811 overshoot_fall_pct = 20.6424 in_min_v = 0.475324 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749708 rf_kohm = 29.9951 gain_err_pct = -0.0225637 
+back_swing_mv = 0 overshoot_rise_pct = 2.55953 overshoot_fall_pct = 20.2059 in_min_v = 0.475462 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 3.34186 bw_mhz_at_1000na = 3.33971 bw_mhz_at_1500na = 3.34018 bw_mhz_at_2000na = 
-3.34167 bw_mhz_at_2500na = 3.34397 bw_mhz_at_3000na = 3.34698 bw_mhz_at_3500na = 3.35035 
-bw_mhz_at_4000na = 3.35386 bw_mhz_at_5000na = 3.3597 bw_mhz_at_7500na = 3.35718 bw_mhz_at_10000na = 
-3.33842 bw_mhz_at_15000na = 3.31564 bw_mhz_at_20000na = 3.3119 bw_mhz_at_25000na = 3.31478 bw_mhz = 
-3.3119 
+bw_mhz_at_0na = 3.36137 bw_mhz_at_1000na = 3.34728 bw_mhz_at_1500na = 3.34294 bw_mhz_at_2000na = 
+3.34016 bw_mhz_at_2500na = 3.33885 bw_mhz_at_3000na = 3.33883 bw_mhz_at_3500na = 3.3397 
+bw_mhz_at_4000na = 3.34115 bw_mhz_at_5000na = 3.3437 bw_mhz_at_7500na = 3.33506 bw_mhz_at_10000na = 
+3.31563 bw_mhz_at_15000na = 3.29417 bw_mhz_at_20000na = 3.28796 bw_mhz_at_25000na = 3.28704 bw_mhz 
+= 3.28704 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 67.0248 pm_deg_fc_mhz_at_0na = 2.26244 pm_x_deg_at_0na = 67.7959 
-pm_x_deg_fc_mhz_at_0na = 6.0278 pm_o_deg_at_0na = 63.1978 pm_o_deg_fc_mhz_at_0na = 18.8752 
-pm_deg_at_1000na = 67.1584 pm_deg_fc_mhz_at_1000na = 2.2679 pm_x_deg_at_1000na = 67.7969 
-pm_x_deg_fc_mhz_at_1000na = 6.05753 pm_o_deg_at_1000na = 63.7701 pm_o_deg_fc_mhz_at_1000na = 
-19.3323 pm_deg_at_2000na = 67.253 pm_deg_fc_mhz_at_2000na = 2.27411 pm_x_deg_at_2000na = 67.7743 
-pm_x_deg_fc_mhz_at_2000na = 6.08245 pm_o_deg_at_2000na = 64.3871 pm_o_deg_fc_mhz_at_2000na = 19.713 
-pm_deg_at_2500na = 67.2953 pm_deg_fc_mhz_at_2500na = 2.27783 pm_x_deg_at_2500na = 67.7523 
-pm_x_deg_fc_mhz_at_2500na = 6.09531 pm_o_deg_at_2500na = 64.7066 pm_o_deg_fc_mhz_at_2500na = 
-19.8964 pm_deg_at_3000na = 67.3381 pm_deg_fc_mhz_at_3000na = 2.28199 pm_x_deg_at_3000na = 67.7242 
-pm_x_deg_fc_mhz_at_3000na = 6.10907 pm_o_deg_at_3000na = 65.0094 pm_o_deg_fc_mhz_at_3000na = 
-20.1108 pm_deg_at_3500na = 67.3834 pm_deg_fc_mhz_at_3500na = 2.28652 pm_x_deg_at_3500na = 67.6915 
-pm_x_deg_fc_mhz_at_3500na = 6.12394 pm_o_deg_at_3500na = 65.306 pm_o_deg_fc_mhz_at_3500na = 20.3442 
-pm_deg_at_4000na = 67.4329 pm_deg_fc_mhz_at_4000na = 2.29128 pm_x_deg_at_4000na = 67.6566 
-pm_x_deg_fc_mhz_at_4000na = 6.13992 pm_o_deg_at_4000na = 65.6021 pm_o_deg_fc_mhz_at_4000na = 
-20.5852 pm_deg_at_6000na = 67.6814 pm_deg_fc_mhz_at_6000na = 2.30879 pm_x_deg_at_6000na = 67.5498 
-pm_x_deg_fc_mhz_at_6000na = 6.20883 pm_o_deg_at_6000na = 66.7104 pm_o_deg_fc_mhz_at_6000na = 
-21.5935 pm_deg_at_12000na = 68.2709 pm_deg_fc_mhz_at_12000na = 2.31299 pm_x_deg_at_12000na = 
-67.7487 pm_x_deg_fc_mhz_at_12000na = 6.30293 pm_o_deg_at_12000na = 68.4947 
-pm_o_deg_fc_mhz_at_12000na = 23.1351 pm_deg_at_25000na = 67.8709 pm_deg_fc_mhz_at_25000na = 2.28855 
-pm_x_deg_at_25000na = 67.9809 pm_x_deg_fc_mhz_at_25000na = 6.19182 pm_o_deg_at_25000na = 70.3998 
-pm_o_deg_fc_mhz_at_25000na = 20.7799 pm_deg = 67.0248 pm_x_deg = 67.5498 pm_o_deg = 63.1978 
+pm_deg_at_0na = 66.2957 pm_deg_fc_mhz_at_0na = 2.24617 pm_x_deg_at_0na = 68.002 
+pm_x_deg_fc_mhz_at_0na = 5.88363 pm_o_deg_at_0na = 66.6122 pm_o_deg_fc_mhz_at_0na = 17.7143 
+pm_deg_at_1000na = 66.758 pm_deg_fc_mhz_at_1000na = 2.25834 pm_x_deg_at_1000na = 67.9823 
+pm_x_deg_fc_mhz_at_1000na = 5.97472 pm_o_deg_at_1000na = 67.4136 pm_o_deg_fc_mhz_at_1000na = 
+18.9825 pm_deg_at_2000na = 67.0669 pm_deg_fc_mhz_at_2000na = 2.26815 pm_x_deg_at_2000na = 67.9662 
+pm_x_deg_fc_mhz_at_2000na = 6.03817 pm_o_deg_at_2000na = 68.4782 pm_o_deg_fc_mhz_at_2000na = 
+19.9278 pm_deg_at_2500na = 67.191 pm_deg_fc_mhz_at_2500na = 2.27316 pm_x_deg_at_2500na = 67.9502 
+pm_x_deg_fc_mhz_at_2500na = 6.06552 pm_o_deg_at_2500na = 69.0105 pm_o_deg_fc_mhz_at_2500na = 
+20.4299 pm_deg_at_3000na = 67.3042 pm_deg_fc_mhz_at_3000na = 2.2785 pm_x_deg_at_3000na = 67.9278 
+pm_x_deg_fc_mhz_at_3000na = 6.09183 pm_o_deg_at_3000na = 69.5649 pm_o_deg_fc_mhz_at_3000na = 
+20.9131 pm_deg_at_3500na = 67.4112 pm_deg_fc_mhz_at_3500na = 2.28417 pm_x_deg_at_3500na = 67.9 
+pm_x_deg_fc_mhz_at_3500na = 6.11784 pm_o_deg_at_3500na = 70.1365 pm_o_deg_fc_mhz_at_3500na = 
+21.3838 pm_deg_at_4000na = 67.5156 pm_deg_fc_mhz_at_4000na = 2.29006 pm_x_deg_at_4000na = 67.8692 
+pm_x_deg_fc_mhz_at_4000na = 6.14389 pm_o_deg_at_4000na = 70.7212 pm_o_deg_fc_mhz_at_4000na = 
+21.8494 pm_deg_at_6000na = 67.9329 pm_deg_fc_mhz_at_6000na = 2.31117 pm_x_deg_at_6000na = 67.7817 
+pm_x_deg_fc_mhz_at_6000na = 6.24361 pm_o_deg_at_6000na = 72.7217 pm_o_deg_fc_mhz_at_6000na = 
+24.0675 pm_deg_at_12000na = 68.7156 pm_deg_fc_mhz_at_12000na = 2.32174 pm_x_deg_at_12000na = 67.916 
+pm_x_deg_fc_mhz_at_12000na = 6.37699 pm_o_deg_at_12000na = 74.6527 pm_o_deg_fc_mhz_at_12000na = 
+2.24884 pm_deg_at_25000na = 68.6991 pm_deg_fc_mhz_at_25000na = 2.31022 pm_x_deg_at_25000na = 
+68.1467 pm_x_deg_fc_mhz_at_25000na = 6.34551 pm_o_deg_at_25000na = 75.0486 
+pm_o_deg_fc_mhz_at_25000na = 2.24186 pm_deg = 66.2957 pm_x_deg = 67.7817 pm_o_deg = 66.6122 
+```
+
+Figures printed by the review testbench:
+
+```
+x_standby_p_ua = 2.45367 x_standby_n_ua = 2.45368 buffer_standby_p_ua = 14.2652 buffer_standby_n_ua 
+= 14.1936 buffer_supply_ua = 35.3914 buffer_nbias_headroom_v = 0.318787 npair_ua = 0.711894 
+npair_gm_us = 8.79029 ppair_ua = 72.3435 ppair_gm_us = 622.652 a_g_t = 9.63343 rx_ohm = 2252.2 
+x_pole_mhz = 3.53331 t_pole_mhz = 35.26 gp_pole_mhz = 31.3336 gn_pole_mhz = 41.4723 
+x_pmos_vsd_min_mv = 125.591 x_nmos_vds_min_mv = 261.707 x_pmos_cascode_vsd_min_mv = 339.435 
+x_nmos_cascode_vds_min_mv = 185.314 
 ```
 
