@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings clean
+.PHONY: venv test sim table review crossings layout clean
 
 venv: build/venv/installed
 
@@ -21,8 +21,21 @@ build/venv/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
+# Draw the core with a Python that has the klayout module (PYTHON_EXE on the build machines)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/skipt_core.gds
+
+build/gds/skipt_core.gds: layout/skipt_core.py
+	@echo "layout: drawing skipt_core"
+	$(LAYOUT_PYTHON) layout/skipt_core.py --out $@
+
+# Write the picture of the drawn core for the documents
+doc/skipt_core_layout.png: layout/skipt_core.py
+	$(LAYOUT_PYTHON) layout/skipt_core.py --out build/gds/skipt_core.gds --png $@
+
 # Run the unit tests, then every sign-off configuration, then show what is open
-test: venv
+test: venv layout
 	@echo "test: pytest on tests/"
 	@status=0; $(PYTHON) -m pytest tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests, which is a failure"; exit 1; \

@@ -55,8 +55,8 @@ The design plan (the SKIPT architecture) was reviewed before design by reviewers
    * - R9
      - The locked configuration is of kind models, which runs no DRC or LVS.
      - serious
-     - Not built yet. The drawn core and its configuration of kind analog are on the pending list.
-     - signoff/skipt_core.toml (pending)
+     - The core is drawn, and signoff/skipt_core.toml of kind analog checks its DRC and LVS and simulates its extracted netlist for the gain row at three corners. signoff/skipt.toml still judges its rows on the schematic, which stands in signoff/pending.
+     - signoff/skipt_core.toml in CI
    * - R10
      - At REF = 0.5 V the N pair is not off, and its current moves with corner.
      - minor

@@ -44,27 +44,27 @@ Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 r
 
 ## Results
 
-Every figure below is from the schematic, simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. "Worst" is the corner that comes closest to the limit. The rows of the specification's table that are built are all met. The project's own rows for the edge back to dark and for the loop margins and supply current under mismatch are not all met yet, and stand in signoff/pending with their best figures.
+The figures below are from the schematic, simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. The last column is from the extracted core, simulated by `signoff run signoff/skipt_core.toml` at its three corners. "Worst" is the corner that comes closest to the limit. The rows of the specification's table that are built are all met. The project's own rows for the edge back to dark and for the loop margins and supply current under mismatch are not all met yet, and stand in signoff/pending with their best figures.
 
-| row | limit | worst | corner | range over corners |
-|---|---|---|---|---|
-| closed-loop bandwidth (bw) | at least 2 MHz | 2.44 MHz | ss_085C_1v62 | 2.44 to 4.62 MHz |
-| transimpedance loop margin (pm) | at least 55 deg | 61.3 deg | ff_085C_1v98 | 61.3 to 72.2 deg |
-| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg | ff_085C_1v98 | 58.9 to 73.4 deg |
-| buffer loop margin (pm_buffer) | at least 55 deg | 63.1 deg | ss_n20C_1v62 | 63.1 to 67.8 deg |
-| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -80.6 dBc | ss_085C_1v62 | -87.7 to -80.6 dBc |
-| deviation from best-fit line (inl) | at most 0.5 % FS | 0.080 % | ss_085C_1v62 | 0.0004 to 0.080 % |
-| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.24 nA | tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) |
-| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 11.3 mV | tt_027C_1v80 | mean less and plus 3 sigma -11.3 and 9.3 mV |
-| supply current, dark (idd) | at most 200 uA | 185.1 uA | tt_027C_1v80 | tt only |
-| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V | tt_027C_1v80 | tt only |
-| gain against the corner's own Rf (gain) | -2 to 2 % | -0.11 % | ss_085C_1v62 | -0.11 to -0.02 % |
-| dark output less reference (dark) | -25 to 25 mV | -1.50 mV | ff_n20C_1v98 | -1.50 to 0.72 mV |
-| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm | ff_n20C_1v98 | 25.3 to 34.3 kOhm |
-| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV | ff_n20C_1v98 | 0.41 to 1.50 mV |
-| model against transistors (model_bw) | at most 10 % | not measured | | the model is not built yet |
-| THD stretch goal (thd_60) | at most -60 dBc | -80.6 dBc | ss_085C_1v62 | stretch |
-| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us | ss_085C_1v62 | stretch, 0.44 to 0.75 us |
+| row | limit | worst | corner | range over corners | extracted core |
+|---|---|---|---|---|---|
+| closed-loop bandwidth (bw) | at least 2 MHz | 2.44 MHz | ss_085C_1v62 | 2.44 to 4.62 MHz | not judged yet |
+| transimpedance loop margin (pm) | at least 55 deg | 61.3 deg | ff_085C_1v98 | 61.3 to 72.2 deg | not judged yet |
+| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg | ff_085C_1v98 | 58.9 to 73.4 deg | not judged yet |
+| buffer loop margin (pm_buffer) | at least 55 deg | 63.1 deg | ss_n20C_1v62 | 63.1 to 67.8 deg | not judged yet |
+| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -80.6 dBc | ss_085C_1v62 | -87.7 to -80.6 dBc | not judged yet |
+| deviation from best-fit line (inl) | at most 0.5 % FS | 0.080 % | ss_085C_1v62 | 0.0004 to 0.080 % | not judged yet |
+| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.24 nA | tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) | not judged yet |
+| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 11.3 mV | tt_027C_1v80 | mean less and plus 3 sigma -11.3 and 9.3 mV | not judged yet |
+| supply current, dark (idd) | at most 200 uA | 185.1 uA | tt_027C_1v80 | tt only | not judged yet |
+| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V | tt_027C_1v80 | tt only | not judged yet |
+| gain against the corner's own Rf (gain) | -2 to 2 % | -0.11 % | ss_085C_1v62 | -0.11 to -0.02 % | -0.027 % worst over three corners (skipt_core.toml) |
+| dark output less reference (dark) | -25 to 25 mV | -1.50 mV | ff_n20C_1v98 | -1.50 to 0.72 mV | not judged yet |
+| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm | ff_n20C_1v98 | 25.3 to 34.3 kOhm | not judged yet |
+| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV | ff_n20C_1v98 | 0.41 to 1.50 mV | not judged yet |
+| model against transistors (model_bw) | at most 10 % | not measured | | the model is not built yet | not judged yet |
+| THD stretch goal (thd_60) | at most -60 dBc | -80.6 dBc | ss_085C_1v62 | stretch | not judged yet |
+| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us | ss_085C_1v62 | stretch, 0.44 to 0.75 us | not judged yet |
 
 The project's own rows, in signoff/skipt.toml:
 
@@ -97,6 +97,24 @@ The operating figures that the design review asked for come from `make review`, 
 | four X devices and replicas together at 2 uA (nA rms) | 1.05 | 1.08 | 1.11 |
 
 The supply current by block is printed by the power testbench and tabled in the design notes.
+
+## Drawn core
+
+![Drawn core](doc/skipt_core_layout.png)
+
+The core (skipt_core with Rf, Rz and Cz) is drawn by layout/skipt_core.py, a klayout.db script that `make layout` runs into build/gds/skipt_core.gds. The picture above is written by the same script (`make doc/skipt_core_layout.png`). Each block is one function whose device table follows its schematic, placed in rows with the supplies and bias lines in a channel on the left and each signal net on its own trunk next to its devices. The follower's P pair is in common centroid (ABBAABBA) and its N pair ABBA, both with dummies, each X device is interleaved with its Z replica, Rf is six segments in one row with a dummy at each end, and Cz is one MIM plate. The NMOS followers with their body on their source sit in four isolated p-wells, one for each body net.
+
+`signoff run signoff/skipt_core.toml` (kind analog, at tt_027C_1v80, ss_n20C_1v62 and ff_085C_1v98) checks the drawing and simulates its extracted netlist (capacitance only):
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | zero errors in both |
+| LVS against spice/skipt_core.spice and the five blocks | match |
+| area | 92.1 by 292.8 um, 26968 um2 |
+| gain against the corner's own Rf (gain), extracted | -0.027 to -0.023 % |
+| planted layout fault (one Rf link not drawn) | caught by LVS |
+
+signoff/skipt.toml still judges its rows on the schematic, because the review and power testbenches probe devices by their schematic names. The loop margins of the extracted core, from a development run of the loop testbench, are in the design notes, and the part that is not yet met stands in signoff/pending.
 
 ## Using it
 

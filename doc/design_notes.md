@@ -157,3 +157,13 @@ The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80
 | total | 185.0 | 15 uA under the specification's 200 uA |
 
 The P pair tail is the follower's speed, and the T0 chain is most of the load at T (see T0 chain current), so neither can be cut without losing follower margin. The current recovered so far came from the GN sink, which sank twice its intended current, the VCP diode, which is gone, and the buffer, whose standby is now set across a resistor (19.0 uA before, 14.4 uA now).
+
+## Drawing the core
+
+The core is drawn by layout/skipt_core.py, one function a block in rows, with the supplies and bias lines in a channel on the left and each signal net on its own trunk over the rows next to its devices. Three faults of the first drawing were found by LVS and the extracted step testbench.
+
+- Devices cut into narrower fingers than the schematic's total width fell into another model bin, so the mirrors copied wrongly and the extracted core sat 20 mV off the reference in the dark. Every finger now stays in its schematic device's bin.
+- A long resistor split into series pieces gained the resistance of every extra contact head (XR14 read 46 % high). Each resistor is now one device, folded where it is long, with the leg lengths set so that the extraction reads its exact l.
+- The extraction gave all of the VDD tap diffusion inside one deep n-well island to a dummy there, which put a 145 um2 junction on pgate. Dummies inside the islands are now tied only to the body, and no dummy shares a column with a signal net.
+
+The first drawing had 2190 fF of wiring and lost 6 to 15 degrees of buffer margin. Moving every signal net off the long channel cut it to 1657 fF and, for example, sum from 15.9 to 6.7 fF and T from 38.7 to 17.9 fF. In a development run of the loop testbench on the extracted core (a scratch configuration with skipt_core as the leaf and without the estimated wire loads), with the buffer still drawn from its earlier schematic, the margins read 67.5, 63.5 and 57.1 degrees (transimpedance, follower, buffer) at tt, 71.4, 69.6 and 53.3 at ss_n20C_1v62 and 61.1, 54.9 and 59.5 at ff_085C_1v98. With every wiring capacitor taken out of that netlist the tt figures return to the schematic's, so the loss is wiring. The buffer loop loses about 0.7 degrees per fF on sum, and the follower loop 0.01 to 0.03 degrees per fF on each of many X-stage and follower nets.
