@@ -100,17 +100,17 @@ Simulating the first whole circuit at every corner, with mismatch and with full-
    * - C1
      - On a 0 to 25 uA edge of 10 ns at tt, OUT overshoots by 50 % of the step and by 31 % on the edge back, IN dips to 0.29 V and GP reaches 0 V.
      - serious
-     - The fixed PMOS cascode gate capped the PMOS X current near 2.6 uA, and the NMOS gate crept up once the class-AB copy had turned its follower off. The cascode gates now follow GP, 0.2 V below it, a 2 uA source pulls GN up and 0.58 pF from T to VBN lets GN follow T on an edge. The rise now overshoots 1.5 to 3.9 % and the fall 15.1 to 25.7 %, with IN no lower than 0.473 V. The fall misses 20 % at the two fast corners, where the buffer's NMOS output cannot sink enough to hold Z in its input range, and stands in signoff/pending.
+     - The fixed PMOS cascode gate capped the PMOS X current near 2.6 uA, and the NMOS gate crept up once the class-AB copy had turned its follower off. The cascode gates now follow GP, 0.2 V below it, a 2 uA source pulls GN up and 0.58 pF from T to VBN lets GN follow T on an edge. With the buffer of C5 the rise now overshoots 1.5 to 4.8 % and the fall 15.5 to 25.4 %, with IN no lower than 0.473 V. The fall misses 20 % at the two fast corners, where the buffer's NMOS output cannot sink enough to hold Z in its input range, and stands in signoff/pending.
      - overshoot_rise and overshoot_fall rows (step testbench) at every corner
    * - C2
      - The PMOS X device and its replica run at 10 to 35 mV from source to drain, because VCP is a plain diode.
      - serious
-     - VCP is made from GP through a 25 kOhm resistor carrying the 8 uA GP sink. Both devices keep at least 104 mV from dark to 25 uA at every corner. The replica cascode is left 33 mV at full scale at ss_085C_1v62 (1.2 % of replica error, 0.9 mV at OUT).
+     - VCP is made from GP through a 25 kOhm resistor carrying the 8 uA GP sink. Both devices keep at least 109 mV from dark to 25 uA at the five corners. The crossings with low passives leave 93.5 and 95.0 mV, which stand in signoff/pending. The replica cascode is left 33 mV at full scale at ss_085C_1v62 (1.2 % of replica error, 0.9 mV at OUT).
      - x_pmos_headroom row (review testbench) at every corner; inl and gain rows
    * - C3
      - The margins left for extraction are thin (pm 57.9 deg, pm_follower 56.8 deg, bw 2.14 MHz at their worst corners).
      - serious
-     - With the X devices saturated the T load was cut to 3.1 kOhm, and pm now reads 62.0 to 71.3 deg and bw 2.44 to 4.67 MHz. The follower loop reaches 58.6 deg at ff_085C_1v98, short of the 60 deg aim, and the first drawn core lost up to 15 deg on the buffer loop to wiring. The wiring of the drawn core is being cut on the nets that set the margins.
+     - With the X devices saturated the T load was cut to 3.1 kOhm, and pm now reads 61.3 to 72.2 deg and bw 2.44 to 4.62 MHz. The follower loop reaches 58.9 deg at ff_085C_1v98, short of the 60 deg aim, after the attempts recorded in the design notes. The first drawn core lost up to 15 deg on the buffer loop to wiring. With the signal nets moved off the long channel, a development run on the extracted core gives at least 56.3 deg (buffer, ss_n20C_1v62) and 55.2 deg (follower, ff_085C_1v98), so the margins hold on the drawn core with almost nothing to spare. signoff/skipt.toml does not yet judge its rows on the extracted core, which stands in signoff/pending.
      - pm, pm_follower, pm_buffer and bw rows at every corner; the extracted core
    * - C4
      - The supply current reads 190.8 uA at tt, of which 20 uA is the T0 chain.
@@ -120,7 +120,7 @@ Simulating the first whole circuit at every corner, with mismatch and with full-
    * - C5
      - The standby currents come from translinear loops of small weak-inversion units, so 30 mismatch samples spread idd to 219 uA at 3 sigma and pull the follower margin under 55 deg at ff_085C_1v98.
      - serious
-     - Rows hold idd at 3 sigma over 30 samples at tt and every loop margin in each of 30 samples at tt and at its worst corner. They read 217 uA, 54.4 deg (follower, ff_085C_1v98) and 54.6 deg (buffer, ss_n20C_1v62), so all three stand in signoff/pending while the buffer's standby is made robust.
+     - Rows hold idd at 3 sigma over 30 samples at tt and every loop margin in each of 30 samples at tt and at its worst corner. The buffer's standby is now set across a poly resistor (see B1 to B5), which holds its 3-sigma spread to 14 % and meets the buffer row in every sample (55.2 deg at worst). idd reads 207 uA (mean 185.6 uA, sigma 7.0 uA), the transimpedance margin 53.9 deg and the follower margin 50.3 deg in the worst samples at ff_085C_1v98, and those three stand in signoff/pending.
      - idd_mismatch, pm_mismatch, pm_follower_mismatch and pm_buffer_mismatch rows
    * - C6
      - The estimated wire loads are ideal capacitors inside skipt_core, and LVS fails on ideal elements.
@@ -150,17 +150,17 @@ The change behind C1 and C2 (cascode gates that follow GP, the GN pull-up and th
    * - X1
      - The NMOS side keeps its fixed cascode line VCN, which caps the NMOS current near 9 to 12 uA on the edge back to dark.
      - serious
-     - The runs show the NMOS X device reaching about 15 uA within 30 ns, the limit of its source resistor. The fall still overshoots 24.7 and 25.7 % at the fast corners, where the buffer's sink current sets it. Open in signoff/pending.
+     - The runs show the NMOS X device reaching about 15 uA within 30 ns, the limit of its source resistor. The fall still overshoots 25.4 and 24.5 % at the fast corners, where the buffer's sink current sets it. Open in signoff/pending.
      - overshoot_fall row at every corner
    * - X2
      - A 3.1 kOhm T load limits how far T can swing, so the follower may not drive GP far enough for 25 uA.
      - serious
-     - The rise overshoots 1.5 to 3.9 % at every corner and IN stays above 0.473 V, so the swing of T is enough.
+     - The rise overshoots 1.5 to 4.8 % at every corner and IN stays above 0.472 V, so the swing of T is enough.
      - overshoot_rise row and in_min_v of the step testbench at every corner
    * - X3
      - Cutting the T load eight times against twice the X transconductance raises rx about four times.
      - serious
-     - rx rose from 1.66 to 2.19 kOhm (review testbench at tt), and every transimpedance margin is met (62.0 to 71.3 deg).
+     - rx rose from 1.66 to 2.19 kOhm (review testbench at tt), and every transimpedance margin is met (61.3 to 72.2 deg).
      - review testbench (rx_ohm); pm row at every corner
    * - X4
      - At 1.62 V with the high resistor corner Z rises to about 1.48 V, and the PMOS replica stack loses current.
@@ -175,7 +175,7 @@ The change behind C1 and C2 (cascode gates that follow GP, the GN pull-up and th
    * - X6
      - VCP cannot fall below the saturation voltage of the GP sink, which caps the PMOS current at 15 to 23 uA at ss_n20C_1v62 with high resistors.
      - minor
-     - The rise at ss_n20C_1v62 overshoots 3.8 %.
+     - The rise at ss_n20C_1v62 overshoots 4.8 %.
      - overshoot_rise row
    * - X7
      - The level shift moves with the resistor corner, leaving 0.096 to 0.116 V on the PMOS X device with low resistors.

@@ -166,4 +166,4 @@ The core is drawn by layout/skipt_core.py, one function a block in rows, with th
 - A long resistor split into series pieces gained the resistance of every extra contact head (XR14 read 46 % high). Each resistor is now one device, folded where it is long, with the leg lengths set so that the extraction reads its exact l.
 - The extraction gave all of the VDD tap diffusion inside one deep n-well island to a dummy there, which put a 145 um2 junction on pgate. Dummies inside the islands are now tied only to the body, and no dummy shares a column with a signal net.
 
-The first drawing had 2190 fF of wiring and lost 6 to 15 degrees of buffer margin. Moving every signal net off the long channel cut it to 1657 fF and, for example, sum from 15.9 to 6.7 fF and T from 38.7 to 17.9 fF. In a development run of the loop testbench on the extracted core (a scratch configuration with skipt_core as the leaf and without the estimated wire loads), with the buffer still drawn from its earlier schematic, the margins read 67.5, 63.5 and 57.1 degrees (transimpedance, follower, buffer) at tt, 71.4, 69.6 and 53.3 at ss_n20C_1v62 and 61.1, 54.9 and 59.5 at ff_085C_1v98. With every wiring capacitor taken out of that netlist the tt figures return to the schematic's, so the loss is wiring. The buffer loop loses about 0.7 degrees per fF on sum, and the follower loop 0.01 to 0.03 degrees per fF on each of many X-stage and follower nets.
+The first drawing had 2190 fF of wiring and lost 6 to 15 degrees of buffer margin. Moving every signal net off the long channel cut it to 1657 fF and, for example, sum from 15.9 to 6.7 fF and T from 38.7 to 17.9 fF. In a development run of the loop testbench on the extracted core (a scratch configuration with skipt_core as the leaf and without the estimated wire loads), with the buffer still drawn from its earlier schematic and 1657 fF of wiring, the margins read 67.5, 63.5 and 57.1 degrees (transimpedance, follower, buffer) at tt, 71.4, 69.6 and 53.3 at ss_n20C_1v62 and 61.1, 54.9 and 59.5 at ff_085C_1v98. With every wiring capacitor taken out of that netlist the tt figures return to the schematic's, so the loss is wiring. The buffer loop loses about 0.7 degrees per fF on sum, and the follower loop 0.01 to 0.03 degrees per fF on each of many X-stage and follower nets. After the buffer was redrawn to its resistor-set standby, with its summing node kept at 6.8 fF, the same development run read 67.5, 63.8 and 60.3 degrees at tt, 72.1, 69.6 and 56.3 at ss_n20C_1v62 and 60.4, 55.2 and 63.4 at ff_085C_1v98, against 68.1, 67.3 and 65.1, 72.4, 73.5 and 62.3, and 61.5, 58.9 and 67.3 on the schematic with the same decks. Every margin is met on the extracted core at these three corners, but the buffer at ss_n20C_1v62 and the follower at ff_085C_1v98 keep only 1.3 and 0.2 degrees.
