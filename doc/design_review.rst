@@ -15,17 +15,17 @@ The design plan (the SKIPT architecture) was reviewed before design by reviewers
    * - R1
      - Flicker of the X devices and their replicas at 4 uA each, 16 to 40 um2, gives 1.8 to 2.8 nA at the input against 1.5 nA.
      - fatal
-     - Standby of 2 uA per device with the NMOS devices at 50 um2 and the PMOS devices at 25 um2, each with 20.6 kOhm under its source. The xnoise testbench (one device of each type at 2 uA) gives 0.67 nA (nfet) and 0.32 nA (pfet) of drain noise from 10 Hz to 100 kHz at tt, 1.05 nA for the four devices together, which corrects the plan's 0.8 nA flicker line upward. The 40 uA mirror under the follower pair was degenerated after the whole-circuit run showed it at 0.5 nA a device. The noise row reads 0.95 to 1.14 nA.
+     - Standby of 2 uA per device with the NMOS devices at 50 um2 and the PMOS devices at 25 um2, each with 20.6 kOhm under its source. The xnoise testbench (one device of each type at 2 uA) gives 0.67 nA (nfet) and 0.32 nA (pfet) of drain noise from 10 Hz to 100 kHz at tt, 1.05 nA for the four devices together, which corrects the plan's 0.8 nA flicker line upward. The 40 uA mirror under the follower pair was degenerated after the whole-circuit run showed it at 0.5 nA a device. The noise row read 0.95 to 1.14 nA, and 1.13 to 1.24 nA after the X-stage repairs (X8).
      - noise row at tt, ss_n20C and ss_085C; the xnoise testbench
    * - R2
      - The follower loop gain at XS is multiplied by (1 + Zt B/Rf), which leaves 35 to 45 degrees with the planned poles.
      - fatal
-     - The gate nodes are buffered so that the gain node T is light, an 8 kOhm resistor in series with Cz adds a zero to the transimpedance loop, and 2.5 pF across the 20.6 kOhm source resistors of the X devices and replicas gives the follower loop a lead above 3 MHz. The row reads 56.8 to 77.1 degrees over the five corners. The design notes record the attempts, and the margin left for extraction is small.
+     - The gate nodes are buffered so that the gain node T is light, an 8 kOhm resistor in series with Cz adds a zero to the transimpedance loop, and 2.5 pF across the 20.6 kOhm source resistors of the X devices and replicas gives the follower loop a lead above 3 MHz. After the X-stage repairs of C1 and C2 the row reads 58.9 to 73.4 degrees over the five corners. The design notes record the attempts, and the margin left for extraction is small (C3).
      - pm_follower row at every corner, from the loop testbench
    * - R3
      - With two X-size devices on each gate and A_G of 10, a 18 MHz gate pole needs 570 uS of drive from a pair that gives 110 to 180 uS.
      - fatal
-     - Neither gate is driven by the pair. A deep n-well NMOS follower drives the PMOS gates and an NMOS follower drives the NMOS gates, each with its own current. The review testbench gives a follower gain of 22 to 23 to T, rx of 1.6 to 1.7 kOhm from the degenerated X transconductance, an X pole of 4.7 to 4.9 MHz, below the plan's 15 MHz, and gate-node poles of 32 to 62 MHz.
+     - Neither gate is driven by the pair. A deep n-well NMOS follower drives the PMOS gates and an NMOS follower drives the NMOS gates, each with its own current. After the X-stage repairs the review testbench gives a follower gain of 9.7 to 10.2 to T, rx of 1.9 to 2.2 kOhm, an X pole of 3.6 to 4.2 MHz, below the plan's 15 MHz, and gate-node poles of 31 to 52 MHz at tt, ss_n20C_1v62 and ff_n20C_1v98.
      - review testbench (rx_ohm, x_pole_mhz, t_pole_mhz, gp_pole_mhz, gn_pole_mhz); idd row
    * - R4
      - At ff_085C_1v98 Rf and Cz are 12 % low and weak-inversion gm falls 16 %, leaving 52 to 56 degrees before extraction.
@@ -40,7 +40,7 @@ The design plan (the SKIPT architecture) was reviewed before design by reviewers
    * - R6
      - At ss_n20C_1v62 the PMOS gate sits at or below the NMOS gate, so a floating device between the gates carries no control current.
      - serious
-     - No device sits between the gates. The NMOS gate follower takes four times a copy of the PMOS X current, and an NMOS translinear loop referred to VSS sets the product of the two X currents. The buffer drives its NMOS output the same way. The review testbench gives an X standby of 1.86, 2.11 and 2.19 uA and a buffer standby of 14.8, 19.0 and 20.3 uA at ss_n20C_1v62, tt_027C_1v80 and ff_n20C_1v98.
+     - No device sits between the gates. The NMOS gate follower takes four times a copy of the PMOS X current, and an NMOS translinear loop referred to VSS sets the product of the two X currents. The buffer drives its NMOS output the same way. The review testbench gives an X standby of 2.31, 2.43 and 2.59 uA and a buffer standby of 12.1, 14.4 and 15.0 uA at ss_n20C_1v62, tt_027C_1v80 and ff_n20C_1v98 (the buffer's standby is now set across a poly resistor, see B1 to B5).
      - review testbench (x_standby_p_ua, x_standby_n_ua, buffer standby) at every corner; idd and startup rows
    * - R7
      - At full scale the buffer's PMOS output carries 70 uA, its crossover rises and its margin falls to 27 to 54 degrees.
