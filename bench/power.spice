@@ -5,9 +5,8 @@ SKIPT supply current by block
 .include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
-* Amplifier as the other testbenches run it, on its own supply ammeter
-Vtia vdd vdd_tia 0
-Xtia vdd_tia 0 ibias ref in out skipt_tia
+* Amplifier as the other testbenches run it
+Xtia vdd 0 ibias ref in out skipt_tia
 Idet in 0 dc 0
 
 * Second copy with each block on its own supply
@@ -17,8 +16,9 @@ Vfollower vdd vdd_follower 0
 Vxstage vdd vdd_xstage 0
 Vzmirror vdd vdd_zmirror 0
 Vbuffer vdd vdd_buffer 0
-Ibias2 vdd ibias2 5u
-Rbias2 vdd ibias2 10meg
+Vbiasin vdd vdd_biasin 0
+Ibias2 vdd_biasin ibias2 5u
+Rbias2 vdd_biasin ibias2 10meg
 XBIAS vdd_bias 0 ibias2 pb pbt vcn ibuf skipt_bias
 XFOL vdd_follower 0 ibias2 pb pbt ref in2 t skipt_follower
 XXST vdd_xstage 0 ibias2 pb vcn vcp t in2 gp gn skipt_xstage
@@ -38,17 +38,18 @@ set num_threads=1
 op
 
 * Print each block's share and the branches that dominate it
-* The fixture's 5 uA bias source also runs from the supply.
-let total_ua = vtia#branch*1e6 + 5
+* The supply feeds both copies, so the amplifier's own current is what the metered copy leaves.
+let ibias_ua = vbiasin#branch*1e6
 let bias_ua = vbias#branch*1e6
 let follower_ua = vfollower#branch*1e6
 let xstage_ua = vxstage#branch*1e6
 let zmirror_ua = vzmirror#branch*1e6
 let buffer_ua = vbuffer#branch*1e6
-let blocks_ua = bias_ua + follower_ua + xstage_ua + zmirror_ua + buffer_ua + 5
+let blocks_ua = ibias_ua + bias_ua + follower_ua + xstage_ua + zmirror_ua + buffer_ua
+let total_ua = -vsupply#branch*1e6 - blocks_ua
 let rest_ua = total_ua - blocks_ua
 echo total_ua = $&total_ua
-echo ibias_ua = 5
+echo ibias_ua = $&ibias_ua
 echo bias_ua = $&bias_ua
 echo follower_ua = $&follower_ua
 echo xstage_ua = $&xstage_ua
@@ -63,7 +64,11 @@ let t0_chain_ua = (@m.xxst.xm1.msky130_fd_pr__pfet_01v8[id] + @m.xxst.xm3.msky13
 let gp_follower_ua = @m.xxst.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
 let gn_follower_ua = @m.xxst.xm10.msky130_fd_pr__nfet_01v8[id]*1e6
 let x_pmos_ua = @m.xxst.xm15.msky130_fd_pr__pfet_01v8[id]*1e6
-let buffer_output_ua = 30*@m.xbuf.xmoutp1.msky130_fd_pr__pfet_01v8[id]*1e6
+let buffer_output = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let buffer_output = buffer_output + @m.xbuf.xmoutp{$unit}.msky130_fd_pr__pfet_01v8[id]
+end
+let buffer_output_ua = buffer_output*1e6
 echo follower_tail_ua = $&follower_tail_ua
 echo follower_t_source_ua = $&follower_t_source_ua
 echo t0_chain_ua = $&t0_chain_ua

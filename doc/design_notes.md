@@ -144,17 +144,17 @@ Before the repairs the same pattern held for Rz (8, 12 and 18 kOhm), the followe
 
 ## Where the supply current goes
 
-The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80`) runs a copy of the amplifier with each block on its own supply ammeter and prints the branch currents below, on the schematic at tt. Its rest_ua figure compares the copy with the amplifier that the other testbenches run, and reads zero.
+The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80`) runs a copy of the amplifier with each block on its own supply ammeter and prints the branch currents below, on the schematic at tt. The amplifier's own current is what the supply gives less the metered copy, and its rest_ua figure, the difference of the two, reads zero.
 
 | block | current (uA) | where it goes |
 |---|---|---|
-| bias input | 5.0 | the bench's IBIAS, drawn from the same supply |
+| bias input | 5.1 | the bench's IBIAS with its 10 MOhm source resistance, drawn from the same supply |
 | bias block | 7.9 | the PB, PBT and VCN lines and the buffer's IBUF |
 | follower | 85.8 | P pair tail 73.8, T source 9.4, VCF stack and the N pair's XS side 2.6 |
 | X stage | 48.2 | T0 chain 21.9, GP follower 8.1, GN follower 11.1, PMOS X device 2.4, class-AB copy, VBN line and GN pull-up 4.7 |
 | Z mirrors | 2.4 | PMOS replica |
 | buffer | 35.7 | output standby 14.4, input tails, steering, followers and their bias 21.3 |
-| total | 185.0 | 15 uA under the specification's 200 uA |
+| total | 185.1 | 14.9 uA under the specification's 200 uA, equal to the idd row |
 
 The P pair tail is the follower's speed, and the T0 chain is most of the load at T (see T0 chain current), so neither can be cut without losing follower margin. The current recovered so far came from the GN sink, which sank twice its intended current, the VCP diode, which is gone, and the buffer, whose standby is now set across a resistor (19.0 uA before, 14.4 uA now).
 
