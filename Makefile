@@ -57,7 +57,7 @@ sim: venv
 review: venv
 	@for corner in tt_027C_1v80 ss_n20C_1v62 ff_n20C_1v98; do \
 	  echo "review: $$corner"; \
-	  signoff sim $(CONFIG) review xnoise --corner $$corner --out build/review/$$corner || exit 1; \
+	  signoff sim $(CONFIG) review power xnoise --schematic --corner $$corner --out build/review/$$corner || exit 1; \
 	done
 
 # Run every bench at the typical corner, two at a time, and show the rows
@@ -72,7 +72,7 @@ table: venv
 # Run each block's shortest testbenches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml
 CROSSINGS := ss_085C_1v62_rlow ss_n20C_1v62_rlow ff_085C_1v62 ff_085C_1v62_rhigh sf_027C_1v80 fs_027C_1v80
-CROSSING_BENCHES := startup dc step ac loop review
+CROSSING_BENCHES := startup dc step ac loop headroom
 
 crossings: venv
 	@status=0; \

@@ -2,7 +2,6 @@ SKIPT dc transfer
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 * Power up from zero for the dark check

@@ -2,7 +2,6 @@ SKIPT supply current
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 * Power up from zero, so the current is that of the state the circuit really reaches

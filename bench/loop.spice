@@ -2,11 +2,9 @@ SKIPT loop stability
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 
 * Core with its three loops broken by injection sources
 Xcore vdd 0 ibias ref in xs out os fb skipt_core
-Xloads xcore.t xcore.gp xcore.gn xcore.z in out 0 skipt_wire_loads
 Idet in 0 dc 0
 
 * Transimpedance loop, OUT to FB

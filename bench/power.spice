@@ -2,7 +2,6 @@ SKIPT supply current by block
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 * Amplifier as the other testbenches run it
@@ -27,7 +26,6 @@ XBUF vdd_buffer 0 ibuf z out2 out2 skipt_buffer
 XRF out2 in2 0 skipt_rf
 XCZ zc 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRZ z zc 0 sky130_fd_pr__res_high_po w=0.35 l=8
-Xloads t gp gn z in2 out2 0 skipt_wire_loads
 Cdet2 in2 0 20p
 Rdet2 in2 0 10meg
 Cload2 out2 refsrc 10p

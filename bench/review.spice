@@ -2,11 +2,9 @@ SKIPT operating points of the design review
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 
 * Core with the follower loop opened at XS, the other loops closed
 Xcore vdd 0 ibias ref in xs out out out skipt_core
-Xloads xcore.t xcore.gp xcore.gn xcore.z in out 0 skipt_wire_loads
 Idet in 0 dc 0
 Lxs in xs 1g
 Cxs xs xsac 1
@@ -34,19 +32,6 @@ end
 let buffer_standby_p_ua = output_p*1e6
 let buffer_standby_n_ua = output_n*1e6
 
-* Add up the buffer's current from VDD
-let supply = 0
-foreach device xmpmaster xmtail1 xmtail2 xmtail3 xmtail4 xmtail5 xmtail6 xmtail7 xmtail8 xmtail9 xmtail10 xmtail11 xminv xminvcopy xmdrivecopy2 xmdrivecopy4 xmcopy1 xmcopy2 xmcopy3 xmnbias1 xmnbias2 xmnbias3
-  let supply = supply + abs(@m.xcore.xbuf.{$device}.msky130_fd_pr__pfet_01v8[id])
-end
-foreach device xminvfollow xmfollowcopy1 xmfollowcopy2 xmfollow1 xmfollow2 xmfollow3 xmfollow4 xmfollow5 xmfollow6
-  let supply = supply + abs(@m.xcore.xbuf.{$device}.msky130_fd_pr__nfet_01v8[id])
-end
-foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let supply = supply + abs(@m.xcore.xbuf.xmcontrol{$unit}.msky130_fd_pr__nfet_01v8[id])
-end
-let buffer_supply_ua = (supply + abs(output_p))*1e6
-
 * Headroom of the buffer's stack sources, the tightest node at ss_n20C_1v62
 let buffer_nbias_headroom_v = v(vdd) - v(xcore.xbuf.nbias)
 
@@ -69,7 +54,6 @@ echo x_standby_p_ua = $&x_standby_p_ua
 echo x_standby_n_ua = $&x_standby_n_ua
 echo buffer_standby_p_ua = $&buffer_standby_p_ua
 echo buffer_standby_n_ua = $&buffer_standby_n_ua
-echo buffer_supply_ua = $&buffer_supply_ua
 echo buffer_nbias_headroom_v = $&buffer_nbias_headroom_v
 echo npair_ua = $&npair_ua
 echo npair_gm_us = $&npair_gm_us
@@ -124,25 +108,4 @@ else
   echo gn_pole_mhz = $&gn_pole_mhz
 end
 
-* Sweep the photocurrent from the dark to full scale for the headroom of the X devices
-* The replica drains follow Z, which reaches its highest at full scale.
-echo review: headroom sweep from 0 to 25 uA
-alter vxs acmag = 0
-dc idet 0 25u 0.5u
-let pmos_x_vsd = v(xcore.xxst.s15) - v(xcore.xxst.xp)
-let pmos_replica_vsd = v(xcore.xzm.s1) - v(xcore.xzm.zp)
-let nmos_x_vds = v(xcore.xxst.xn) - v(xcore.xxst.s17)
-let nmos_replica_vds = v(xcore.xzm.zn) - v(xcore.xzm.s3)
-let pmos_x_cascode_vsd = v(xcore.xxst.xp) - v(in)
-let pmos_replica_cascode_vsd = v(xcore.xzm.zp) - v(xcore.z)
-let nmos_x_cascode_vds = v(in) - v(xcore.xxst.xn)
-let nmos_replica_cascode_vds = v(xcore.z) - v(xcore.xzm.zn)
-let x_pmos_vsd_min_mv = 1e3*min(vecmin(pmos_x_vsd), vecmin(pmos_replica_vsd))
-let x_nmos_vds_min_mv = 1e3*min(vecmin(nmos_x_vds), vecmin(nmos_replica_vds))
-let x_pmos_cascode_vsd_min_mv = 1e3*min(vecmin(pmos_x_cascode_vsd), vecmin(pmos_replica_cascode_vsd))
-let x_nmos_cascode_vds_min_mv = 1e3*min(vecmin(nmos_x_cascode_vds), vecmin(nmos_replica_cascode_vds))
-echo x_pmos_vsd_min_mv = $&x_pmos_vsd_min_mv
-echo x_nmos_vds_min_mv = $&x_nmos_vds_min_mv
-echo x_pmos_cascode_vsd_min_mv = $&x_pmos_cascode_vsd_min_mv
-echo x_nmos_cascode_vds_min_mv = $&x_nmos_cascode_vds_min_mv
 .endc

@@ -2,7 +2,6 @@ SKIPT start-up
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 * Ramp supply and bias from zero

@@ -2,7 +2,6 @@ SKIPT full-scale step
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 Xtia vdd 0 ibias ref in out skipt_tia

@@ -2,7 +2,6 @@ SKIPT distortion
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
-.include ../spice/skipt_wire_loads.spice
 .include ../spice/skipt_tia.spice
 
 * Tight tolerances keep the simulator's own distortion far below the figure

@@ -26,7 +26,6 @@ Each block is one SPICE subcircuit in `spice/`, with the reason for each device 
 | Z mirrors | spice/skipt_zmirror.spice | cascoded replicas of both X devices, summed at Z |
 | buffer | spice/skipt_buffer.spice | Z to OUT, complementary pairs with tail steering, class-AB output of 19 uA standby |
 | core | spice/skipt_core.spice | the five blocks, Rf (six high-po segments), Rz and Cz, the LVS source of the drawn core |
-| wire loads | spice/skipt_wire_loads.spice | estimated wire capacitance on T, GP, GN, Z, IN and OUT, for schematic runs only |
 | TIA | spice/skipt_tia.spice | the core with XS tied to IN and OS and FB tied to OUT, and its wire loads |
 
 | pin of skipt_core | use |
