@@ -966,7 +966,7 @@ def buffer(chip):
         "XMinvfollow":     ("VDD",        "invert",     "invertgate", 2,    0.5, 1),
         "XMpmaster":       ("pbias",      "pbias",      "VDD",        2,    8,   1),
         "XMnbias1-3":      ("nbias",      "pbias",      "VDD",        2,    8,   3),
-        "XMtail1-11":      ("ptail",      "pbias",      "VDD",        2,    8,   11),
+        "XMtail1-22":      ("ptail",      "pbias",      "VDD",        2,    8,   22),
         "XMpz":            ("pdiodez",    "Z",          "ptail",      0.15, 10,  2),
         "XMpos":           ("pdiodeos",   "OS",         "ptail",      0.15, 10,  2),
         "XMsteer":         ("steer",      "IBUF",       "ptail",      0.15, 10,  4),
@@ -977,6 +977,10 @@ def buffer(chip):
         "XMdrivecopy2":    ("drivemid1",  "pgatecopy",  "VDD",        0.35, 1.5, 1),
         "XMdrivecopy3":    ("sum",        "pgatecopy",  "drivemid2",  0.35, 1.5, 1),
         "XMdrivecopy4":    ("drivemid2",  "pgatecopy",  "VDD",        0.35, 1.5, 1),
+        "XMdrivecopy5":    ("sum",        "pgatecopy",  "drivemid3",  0.35, 1.5, 1),
+        "XMdrivecopy6":    ("drivemid3",  "pgatecopy",  "VDD",        0.35, 1.5, 1),
+        "XMdrivecopy7":    ("sum",        "pgatecopy",  "drivemid4",  0.35, 1.5, 1),
+        "XMdrivecopy8":    ("drivemid4",  "pgatecopy",  "VDD",        0.35, 1.5, 1),
         "XMoutp1-30":      ("OUT",        "pgate",      "VDD",        0.35, 1.5, 30),
         #                   end           end           w     l     legs
         "XRsource":        ("nsource",    "VSS",        0.35, 7,    4),
@@ -987,7 +991,7 @@ def buffer(chip):
     # output stage. The tall rows carry their tracks at the top, next to the row above, and sum, the
     # most sensitive node, keeps to one column.
     sources = Row(chip, "p")
-    block.mos(sources, "XMpmaster", "XMnbias1-3", "XMtail1-11")
+    block.mos(sources, "XMpmaster", "XMnbias1-3", "XMtail1-22")
 
     tails = Row(chip, "n")
     tails.at(10)
@@ -1004,12 +1008,13 @@ def buffer(chip):
     block.mos(pairs, "XMpzdiode", "XMpzcopy")
     block.mos(pairs, "XMnos", "XMnz")
 
-    # The drive copy's two series pairs share one drain on sum, beside the inverting copy's
+    # The drive copy's four series pairs share two drains on sum, beside the inverting copy's
     outputs = Row(chip, "p")
     outputs.at(11.7)
     block.mos(outputs, "XMinv", "XMinvcopy", dummies="left")
-    block.mos(outputs, "XMdrivecopy2", "XMdrivecopy1", "XMdrivecopy3", "XMdrivecopy4", "XMcopy1-3",
-              dummies="right", inner=["drivemid1", "drivemid2"])
+    block.mos(outputs, "XMdrivecopy2", "XMdrivecopy1", "XMdrivecopy3", "XMdrivecopy4", "XMdrivecopy6",
+              "XMdrivecopy5", "XMdrivecopy7", "XMdrivecopy8", "XMcopy1-3", dummies="right",
+              inner=["drivemid1", "drivemid2", "drivemid3", "drivemid4"])
     block.mos(outputs, "XMoutp1-30", contact="left")
 
     # The OS-side copy and the first sink unit face each other on sum, under its trunk

@@ -14,21 +14,32 @@ XMpsink pbias IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.
 XMpmaster pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source unit, wide so the tail saturates below 0.1 V, 16 um2 for 1.5 mV of mismatch
 
 * input pairs and tail steering
-XMtail1 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11 source units give a 5.5 uA tail, the eleventh for the transimpedance margin at the fast corners
-XMtail2 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 2 of 11
-XMtail3 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 3 of 11
-XMtail4 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 4 of 11
-XMtail5 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 5 of 11
-XMtail6 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 6 of 11
-XMtail7 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 7 of 11
-XMtail8 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 8 of 11
-XMtail9 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 9 of 11
-XMtail10 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 10 of 11
-XMtail11 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 11 of 11
+XMtail1 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 22 source units give an 11 uA tail, twice the pair transconductance for the halved current gain at sum
+XMtail2 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 2 of 22
+XMtail3 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 3 of 22
+XMtail4 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 4 of 22
+XMtail5 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 5 of 22
+XMtail6 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 6 of 22
+XMtail7 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 7 of 22
+XMtail8 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 8 of 22
+XMtail9 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 9 of 22
+XMtail10 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 10 of 22
+XMtail11 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 11 of 22
+XMtail12 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 12 of 22
+XMtail13 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 13 of 22
+XMtail14 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 14 of 22
+XMtail15 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 15 of 22
+XMtail16 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 16 of 22
+XMtail17 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 17 of 22
+XMtail18 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 18 of 22
+XMtail19 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 19 of 22
+XMtail20 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 20 of 22
+XMtail21 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 21 of 22
+XMtail22 ptail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit 22 of 22
 XMpz pdiodez Z ptail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ shortest length for the lowest threshold, the P side still works at Z = 0.8 V at ss_n20C
 XMpos pdiodeos OS ptail VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the Z side
 XMsteer steer IBUF ptail VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice the pair width keeps the tail out of triode once it has taken the current
-XMsteerdiode steer steer VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 5.5 uA
+XMsteerdiode steer steer VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low drop at the 11 uA tail
 XMntail ntail steer VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 copy, wide for a low saturation voltage under the N pair
 XMnz sum Z ntail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, narrow so its drain adds little capacitance at sum
 XMnos invert OS ntail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the Z side
@@ -52,13 +63,19 @@ XMinvsink invertgate IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.2
 * the bulk at VSS the body effect would push sum above VDD at ff_085C_1v98.
 XMsumbias sum IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, balances the PMOS side of the standby for low offset
 
-* The drive copy sets the current gain from sum to OUT, so its own mismatch moves the
-* buffer loop gain one to one. It is built from two series pairs of output units, which
-* carry about one unit's current with half its mismatch.
+* The drive copy sets the current gain from sum to OUT and, with the capacitance at sum,
+* the pole there. A copy current low by mismatch raises the gain and lowers that pole at
+* once, which is why it costs the buffer so much margin. Four series pairs of output units
+* carry about two units' current, which doubles the pole's distance above the crossover,
+* and the doubled tail keeps the crossover where it was.
 XMdrivecopy1 sum pgatecopy drivemid1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ output unit, lower half of the first pair
 XMdrivecopy2 drivemid1 pgatecopy VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ upper half of the first pair
 XMdrivecopy3 sum pgatecopy drivemid2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lower half of the second pair
 XMdrivecopy4 drivemid2 pgatecopy VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ upper half of the second pair
+XMdrivecopy5 sum pgatecopy drivemid3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lower half of the third pair
+XMdrivecopy6 drivemid3 pgatecopy VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ upper half of the third pair
+XMdrivecopy7 sum pgatecopy drivemid4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lower half of the fourth pair
+XMdrivecopy8 drivemid4 pgatecopy VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ upper half of the fourth pair
 XMfollowcopy1 VDD sum pgatecopy pgate sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower unit at the density of the output follower, bulk in its p-well
 XMfollowcopy2 VDD sum pgatecopy pgate sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit 2 of 2, more units load sum and cost buffer margin
 XMcopysink1 pgatecopy IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit
