@@ -75,13 +75,13 @@ CROSSINGS := ss_085C_1v62_rlow ss_n20C_1v62_rlow ff_085C_1v62 ff_085C_1v62_rhigh
 CROSSING_BENCHES := startup dc step ac loop headroom
 
 crossings: venv
-	@status=0; \
+	@mkdir -p build/crossings; status=0; \
 	{ echo "# SKIPT at the crossings"; echo; \
-	  echo "Written by \`make crossings\`, which runs \`signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0\` on the schematic at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected."; echo; \
+	  echo "Written by \`make crossings\`, which runs \`signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0\` on the extracted core at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected."; echo; \
 	} > build/crossings.md; \
 	for corner in $(CROSSINGS); do \
 	  echo "crossings: $$corner"; \
-	  signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
 	  { echo "## $$corner"; echo; \
 	    if [ -f build/crossings/$$corner/spec/table.md ]; then cat build/crossings/$$corner/spec/table.md; \
 	    else echo "The run left no table, so every row at this corner counts as failed."; fi; echo; \

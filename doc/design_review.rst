@@ -105,28 +105,28 @@ Simulating the first whole circuit at every corner, with mismatch and with full-
    * - C2
      - The PMOS X device and its replica run at 10 to 35 mV from source to drain, because VCP is a plain diode.
      - serious
-     - VCP is made from GP through a 25 kOhm resistor carrying the 8 uA GP sink. Both devices keep at least 109 mV from dark to 25 uA at the five corners. The crossings with low passives leave 93.5 and 95.0 mV, which stand in signoff/pending. The replica cascode is left 33 mV at full scale at ss_085C_1v62 (1.2 % of replica error, 0.9 mV at OUT).
-     - x_pmos_headroom row (review testbench) at every corner; inl and gain rows
+     - VCP is made from GP through a 25 kOhm resistor carrying the 8 uA GP sink. Both devices keep at least 104.9 mV from dark to 25 uA at the five corners on the extracted core. The crossings with low passives leave 92.8 and 94.3 mV, and fast transistors with high passives at 85 C and 1.62 V leave 98.1 mV, which stand in signoff/pending. The replica cascode is left 33 mV at full scale at ss_085C_1v62 (1.2 % of replica error, 0.9 mV at OUT).
+     - x_pmos_headroom row (headroom testbench) at every corner; inl and gain rows
    * - C3
      - The margins left for extraction are thin (pm 57.9 deg, pm_follower 56.8 deg, bw 2.14 MHz at their worst corners).
      - serious
-     - With the X devices saturated the T load was cut to 3.1 kOhm, and pm now reads 61.3 to 72.2 deg and bw 2.44 to 4.62 MHz. The follower loop reaches 58.9 deg at ff_085C_1v98, short of the 60 deg aim, after the attempts recorded in the design notes. The first drawn core lost up to 15 deg on the buffer loop to wiring. With the signal nets moved off the long channel, a development run on the extracted core gives at least 56.3 deg (buffer, ss_n20C_1v62) and 55.2 deg (follower, ff_085C_1v98), so the margins hold on the drawn core with almost nothing to spare. signoff/skipt.toml does not yet judge its rows on the extracted core, which stands in signoff/pending.
+     - With the X devices saturated the T load was cut to 3.1 kOhm, and pm read 61.3 to 72.2 deg and bw 2.44 to 4.62 MHz on the schematic. The follower loop reached 58.9 deg at ff_085C_1v98, short of the 60 deg aim, after the attempts recorded in the design notes. The first drawn core lost up to 15 deg on the buffer loop to wiring, and with the signal nets moved off the long channel the extracted core loses 0.3 to 1.1 deg (pm), 3.4 to 3.9 deg (pm_follower) and 3.9 to 6.0 deg (pm_buffer). Every locked row is met on the extracted core, with 55.2 deg for the follower loop at ff_085C_1v98. The rows under mismatch that miss there stand in signoff/pending.
      - pm, pm_follower, pm_buffer and bw rows at every corner; the extracted core
    * - C4
      - The supply current reads 190.8 uA at tt, of which 20 uA is the T0 chain.
      - minor
-     - The GN sink sank twice its intended current because of its finger count, and the VCP diode is gone, which gives 186.9 uA. The T0 chain is kept at 20 uA, because at the 3.1 kOhm T load its own resistance is most of the T load, and a 15 uA chain cost 12 deg of follower margin. The design notes table where each microampere goes.
+     - The GN sink sank twice its intended current because of its finger count, and the VCP diode is gone, which gave 186.9 uA. The doubled buffer tail that holds the buffer margin under mismatch (C5) added 11 uA, and the extracted core reads 197.7 uA. The T0 chain is kept at 20 uA, because at the 3.1 kOhm T load its own resistance is most of the T load, and a 15 uA chain cost 12 deg of follower margin. The design notes table where each microampere goes.
      - idd row; power testbench
    * - C5
      - The standby currents come from translinear loops of small weak-inversion units, so 30 mismatch samples spread idd to 219 uA at 3 sigma and pull the follower margin under 55 deg at ff_085C_1v98.
      - serious
-     - Rows hold idd at 3 sigma over 30 samples at tt and every loop margin in each of 30 samples at tt and at its worst corner. The buffer's standby is now set across a poly resistor (see B1 to B5), which holds its 3-sigma spread to 14 % and meets the buffer row in every sample (55.2 deg at worst). idd reads 207 uA (mean 185.6 uA, sigma 7.0 uA), the transimpedance margin 53.9 deg and the follower margin 50.3 deg in the worst samples at ff_085C_1v98, and those three stand in signoff/pending.
+     - Rows hold idd at 3 sigma over 30 samples at tt and every loop margin in each of 30 samples at tt and at its worst corner. The buffer's standby is now set across a poly resistor (see B1 to B5), which holds its 3-sigma spread to 14 %. On the extracted core the buffer margin fell to 44.8 deg in the worst sample, because the drive copy on the summing node set both the gain and a pole there from 0.35 uA. With twice the copy current and twice the input tail it reads 64.0 deg at worst. The transimpedance margin is met in every sample (55.3 deg at worst). idd reads 216.5 uA at 3 sigma (mean 197.6 uA, sigma 6.3 uA) and the follower margin 49.8 deg in the worst sample at ff_085C_1v98, and those two stand in signoff/pending.
      - idd_mismatch, pm_mismatch, pm_follower_mismatch and pm_buffer_mismatch rows
    * - C6
      - The estimated wire loads are ideal capacitors inside skipt_core, and LVS fails on ideal elements.
      - serious
-     - The loads are in their own cell, skipt_wire_loads, which skipt_tia and the testbenches that use the core alone connect to the core's inner nets. skipt_core holds only kit devices.
-     - lvs in signoff/skipt_core.toml
+     - The loads were first moved into their own cell, which the testbenches connected to the core's inner nets, so skipt_core held only kit devices. Once the core was drawn, every testbench runs on the extracted core with its own wiring, and the estimates were removed.
+     - lvs in signoff/skipt_core.toml; every row of signoff/skipt.toml on the extracted core
    * - C7
      - The testbench fixture named the kit by its installed path, so a clone elsewhere could not run it.
      - minor
@@ -181,7 +181,7 @@ The change behind C1 and C2 (cascode gates that follow GP, the GN pull-up and th
      - The level shift moves with the resistor corner, leaving 0.096 to 0.116 V on the PMOS X device with low resistors.
      - minor
      - The headroom row is judged at the five corners and printed at the crossings with low passives.
-     - x_pmos_headroom row; review testbench at the crossings (make crossings)
+     - x_pmos_headroom row; headroom testbench at the crossings (make crossings)
    * - X8
      - The smaller T load raises its current noise at X about three times.
      - minor
@@ -205,7 +205,7 @@ The buffer's standby (C5) is now set by the drop of a translinear loop across a 
    * - B1
      - The source resistor caps the NMOS output's transconductance near 1/R, so on the edge back to dark the sink current builds slowly, most of all with high resistors at -20 C.
      - serious
-     - The fall overshoots 15.5 to 19.9 % at tt and the slow corners and 24.5 to 25.4 % at the fast corners, about as before the change (15.1 to 25.7 %), and settling to 0.1 % takes at most 0.75 us. The fast corners stand in signoff/pending under the overshoot_fall row.
+     - On the schematic the fall overshot 15.5 to 19.9 % at tt and the slow corners and 24.5 to 25.4 % at the fast corners, about as before the change (15.1 to 25.7 %). The extracted core reads 14.6 to 19.4 % and 23.8 to 24.5 %, and settling to 0.1 % takes at most 0.75 us. The fast corners stand in signoff/pending under the overshoot_fall row.
      - overshoot_fall row and settle stretch row at every corner
    * - B2
      - The standby now follows 1/R, so the resistor corners spread it by -15 and +14 % on top of temperature.
@@ -221,7 +221,7 @@ The buffer's standby (C5) is now set by the drop of a translinear loop across a 
      - If the sum-node copy were built of NMOS units with their source on VSS, it would run many times faster than the units it copies.
      - serious if so
      - The copy is made of PMOS output units in series pairs from VDD, like the PMOS output, so the case does not arise.
-     - skipt_buffer netlist (XMdrivecopy1 to XMdrivecopy4)
+     - skipt_buffer netlist (XMdrivecopy1 to XMdrivecopy8)
    * - B5
      - With the fixed 1 uA gone, the NMOS control poles scale with the PMOS current and fall when the buffer sources most.
      - minor

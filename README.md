@@ -24,9 +24,9 @@ Each block is one SPICE subcircuit in `spice/`, with the reason for each device 
 | follower | spice/skipt_follower.spice | P pair (74 uA) and N pair on a degenerated NMOS mirror, folded into T |
 | X stage | spice/skipt_xstage.spice | T load, gate followers, class-AB copy and translinear reference, push-pull X devices with cascodes |
 | Z mirrors | spice/skipt_zmirror.spice | cascoded replicas of both X devices, summed at Z |
-| buffer | spice/skipt_buffer.spice | Z to OUT, complementary pairs with tail steering, class-AB output of 19 uA standby |
+| buffer | spice/skipt_buffer.spice | Z to OUT, complementary pairs on an 11 uA steered tail, class-AB output of 14 uA standby |
 | core | spice/skipt_core.spice | the five blocks, Rf (six high-po segments), Rz and Cz, the LVS source of the drawn core |
-| TIA | spice/skipt_tia.spice | the core with XS tied to IN and OS and FB tied to OUT, and its wire loads |
+| TIA | spice/skipt_tia.spice | the core with XS tied to IN and OS and FB tied to OUT |
 
 | pin of skipt_core | use |
 |---|---|
@@ -43,49 +43,49 @@ Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 r
 
 ## Results
 
-The figures below are from the schematic, simulated by `signoff run signoff/skipt.toml` as CI runs it, at the five corners of the limits file. The last column is from the extracted core, simulated by `signoff run signoff/skipt_core.toml` at its three corners. "Worst" is the corner that comes closest to the limit. The rows of the specification's table that are built are all met. The project's own rows for the edge back to dark and for the loop margins and supply current under mismatch are not all met yet, and stand in signoff/pending with their best figures.
+Every row is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. Every built row of the specification's table is met on the extracted core. The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
 
-| row | limit | worst | corner | range over corners | extracted core |
-|---|---|---|---|---|---|
-| closed-loop bandwidth (bw) | at least 2 MHz | 2.44 MHz | ss_085C_1v62 | 2.44 to 4.62 MHz | not judged yet |
-| transimpedance loop margin (pm) | at least 55 deg | 61.3 deg | ff_085C_1v98 | 61.3 to 72.2 deg | not judged yet |
-| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg | ff_085C_1v98 | 58.9 to 73.4 deg | not judged yet |
-| buffer loop margin (pm_buffer) | at least 55 deg | 63.1 deg | ss_n20C_1v62 | 63.1 to 67.8 deg | not judged yet |
-| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -80.6 dBc | ss_085C_1v62 | -87.7 to -80.6 dBc | not judged yet |
-| deviation from best-fit line (inl) | at most 0.5 % FS | 0.080 % | ss_085C_1v62 | 0.0004 to 0.080 % | not judged yet |
-| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.24 nA | tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) | not judged yet |
-| output offset, 30 fixed-seed samples (offset) | at most 25 mV | 11.3 mV | tt_027C_1v80 | mean less and plus 3 sigma -11.3 and 9.3 mV | not judged yet |
-| supply current, dark (idd) | at most 200 uA | 185.1 uA | tt_027C_1v80 | tt only | not judged yet |
-| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V | tt_027C_1v80 | tt only | not judged yet |
-| gain against the corner's own Rf (gain) | -2 to 2 % | -0.11 % | ss_085C_1v62 | -0.11 to -0.02 % | -0.027 % worst over three corners (skipt_core.toml) |
-| dark output less reference (dark) | -25 to 25 mV | -1.50 mV | ff_n20C_1v98 | -1.50 to 0.72 mV | not judged yet |
-| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm | ff_n20C_1v98 | 25.3 to 34.3 kOhm | not judged yet |
-| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV | ff_n20C_1v98 | 0.41 to 1.50 mV | not judged yet |
-| model against transistors (model_bw) | at most 10 % | not measured | | the model is not built yet | not judged yet |
-| THD stretch goal (thd_60) | at most -60 dBc | -80.6 dBc | ss_085C_1v62 | stretch | not judged yet |
-| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us | ss_085C_1v62 | stretch, 0.44 to 0.75 us | not judged yet |
-
-The project's own rows, in signoff/skipt.toml:
-
-| row | limit | worst | corner | range |
+| row | limit | schematic, worst | extracted, worst | extracted, range |
 |---|---|---|---|---|
-| overshoot on the 0 to 25 uA edge (overshoot_rise) | at most 20 % | 4.8 % | ss_n20C_1v62 | 1.5 to 4.8 % |
-| overshoot on the 25 to 0 uA edge (overshoot_fall) | at most 20 % | 25.4 %, missed | ff_n20C_1v98 | 15.5 to 25.4 % (fast corners missed) |
-| PMOS X device and replica headroom (x_pmos_headroom) | at least 100 mV | 109 mV | ss_085C_1v62 | 109 to 128 mV |
-| idd, mean plus 3 sigma of 30 samples (idd_mismatch) | at most 200 uA | 207 uA, missed | tt_027C_1v80 | mean 185.6 uA, sigma 7.0 uA |
-| pm in each of 30 samples (pm_mismatch) | at least 55 deg | 53.9 deg, missed | ff_085C_1v98 | 53.9 to 70.0 deg over tt and ff_085C_1v98 |
-| pm_follower in each of 30 samples (pm_follower_mismatch) | at least 55 deg | 50.3 deg, missed | ff_085C_1v98 | 50.3 to 69.9 deg over tt and ff_085C_1v98 |
-| pm_buffer in each of 30 samples (pm_buffer_mismatch) | at least 55 deg | 55.2 deg | ss_n20C_1v62 | 55.2 to 71.2 deg over tt and ss_n20C_1v62 |
+| closed-loop bandwidth (bw) | at least 2 MHz | 2.46 MHz, ss_085C_1v62 | 2.46 MHz, ss_085C_1v62 | 2.46 to 4.80 MHz |
+| transimpedance loop margin (pm) | at least 55 deg | 60.2 deg, ff_085C_1v98 | 59.2 deg, ff_085C_1v98 | 59.2 to 71.9 deg |
+| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg, ff_085C_1v98 | 55.3 deg, ff_085C_1v98 | 55.3 to 70.3 deg |
+| buffer loop margin (pm_buffer) | at least 55 deg | 71.0 deg, ff_085C_1v98 | 69.7 deg, ss_n20C_1v62 | 69.7 to 71.9 deg |
+| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | -86.5 to -77.4 dBc |
+| deviation from best-fit line (inl) | at most 0.5 % FS | 0.100 %, ss_085C_1v62 | 0.098 %, ss_085C_1v62 | 0.0004 to 0.098 % |
+| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.23 nA, tt_027C_1v80 | 1.24 nA, tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) |
+| output offset, 30 fixed-seed samples (offset) | at most 25 mV | not run | 7.9 mV, tt_027C_1v80 | mean less and plus 3 sigma -7.9 and 6.2 mV |
+| supply current, dark (idd) | at most 200 uA | 196.0 uA, tt_027C_1v80 | 197.7 uA, tt_027C_1v80 | tt only |
+| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V, tt_027C_1v80 | 0.750 V, tt_027C_1v80 | tt only |
+| gain against the corner's own Rf (gain) | -2 to 2 % | -0.127 %, ss_085C_1v62 | -0.126 %, ss_085C_1v62 | -0.126 to -0.021 % |
+| dark output less reference (dark) | -25 to 25 mV | -1.50 mV, ff_n20C_1v98 | -2.05 mV, ss_n20C_1v62 | -2.05 to -0.29 mV |
+| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm, ff_n20C_1v98 | 25.3 kOhm, ff_n20C_1v98 | 25.3 to 34.1 kOhm |
+| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV, ff_n20C_1v98 | 2.05 mV, ss_n20C_1v62 | 0.29 to 2.05 mV |
+| model against transistors (model_bw) | at most 10 % | not built | not built | the model is not built yet |
+| THD stretch goal (thd_60) | at most -60 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | stretch |
+| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us, ss_085C_1v62 | 0.75 us, ss_085C_1v62 | stretch, 0.44 to 0.75 us |
 
-The spread under mismatch comes from the same run: over 30 fixed-seed samples at tt the supply current has a sigma of 7.0 uA, the buffer's standby a 3-sigma spread of 14 % of its mean at tt, and the X standby a sigma of 6.6 % at ff_085C_1v98 (review testbench with `--samples 30`). `make crossings` runs the shortest testbenches at the crossings of the ranges (slow transistors with low passives, fast and hot at 1.62 V, sf and fs) and writes doc/crossings.md, failures included.
+The project's own rows, in signoff/skipt.toml, from the same runs:
 
-The operating figures that the design review asked for come from `make review`, which runs the review and xnoise testbenches on the schematic at three corners.
+| row | limit | schematic, worst | extracted, worst | extracted, range |
+|---|---|---|---|---|
+| overshoot on the 0 to 25 uA edge (overshoot_rise) | at most 20 % | 3.6 %, ff_n20C_1v98 | 3.4 %, ff_085C_1v98 | 1.4 to 3.4 % |
+| overshoot on the 25 to 0 uA edge (overshoot_fall) | at most 20 % | 25.6 %, ff_n20C_1v98, missed | 24.5 %, ff_n20C_1v98, missed | 14.6 to 24.5 % (fast corners missed) |
+| PMOS X device and replica headroom (x_pmos_headroom) | at least 100 mV | 104.6 mV, ss_085C_1v62 | 104.9 mV, ss_085C_1v62 | 104.9 to 126.9 mV |
+| idd, mean plus 3 sigma of 30 samples (idd_mismatch) | at most 200 uA | not run | 216.5 uA, tt_027C_1v80, missed | mean 197.6 uA, sigma 6.3 uA |
+| pm in each of 30 samples (pm_mismatch) | at least 55 deg | not run | 55.3 deg, ff_085C_1v98 | 55.3 to 69.6 deg over tt and ff_085C_1v98 |
+| pm_follower in each of 30 samples (pm_follower_mismatch) | at least 55 deg | not run | 49.8 deg, ff_085C_1v98, missed | 49.8 to 66.8 deg over tt and ff_085C_1v98 |
+| pm_buffer in each of 30 samples (pm_buffer_mismatch) | at least 55 deg | not run | 64.0 deg, ss_n20C_1v62 | 64.0 to 73.4 deg over tt and ss_n20C_1v62 |
+
+Over 30 fixed-seed samples at tt the supply current of the extracted core has a sigma of 6.3 uA (`signoff run signoff/skipt.toml`). On the schematic (`signoff sim signoff/skipt.toml review --schematic --corner tt_027C_1v80,ff_085C_1v98 --samples 30`) the buffer's standby has a 3-sigma spread of 13 % of its mean at tt, and the X standby a sigma of 7.5 % at tt and 6.7 % at ff_085C_1v98. `make crossings` runs the shortest testbenches at the crossings of the ranges (slow transistors with low passives, fast and hot at 1.62 V, sf and fs) and writes doc/crossings.md, failures included.
+
+The operating figures that the design review asked for come from `make review`, which runs the review, power and xnoise testbenches on the schematic at three corners.
 
 | figure | tt_027C_1v80 | ss_n20C_1v62 | ff_n20C_1v98 |
 |---|---|---|---|
 | X standby, PMOS and NMOS (uA) | 2.43, 2.43 | 2.31, 2.31 | 2.59, 2.59 |
 | buffer output standby, PMOS and NMOS, every unit (uA) | 14.4, 14.3 | 12.1, 12.1 | 15.0, 15.0 |
-| buffer supply current (uA), nbias below VDD (V) | 35.7, 0.39 | 31.1, 0.11 | 37.3, 0.55 |
+| buffer supply current from the power testbench (uA), nbias below VDD (V) | 46.5, 0.39 | 41.0, 0.11 | 48.7, 0.55 |
 | N pair current at REF = 0.5 V (uA), its gm per device (uS) | 1.20, 14.6 | 0.27, 4.1 | 0.65, 9.4 |
 | P pair current (uA), its gm per device (uS) | 73.8, 633 | 64.5, 622 | 74.4, 729 |
 | follower gain to T at 2 MHz | 9.9 | 9.7 | 10.2 |
@@ -109,11 +109,12 @@ The core (skipt_core with Rf, Rz and Cz) is drawn by layout/skipt_core.py, a kla
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | zero errors in both |
 | LVS against spice/skipt_core.spice and the five blocks | match |
-| area | 92.1 by 292.8 um, 26968 um2 |
-| gain against the corner's own Rf (gain), extracted | -0.027 to -0.023 % |
+| area | 92.1 by 292.3 um, 26925 um2 |
+| gain against the corner's own Rf (gain), extracted | -0.029 to -0.023 % |
+| wiring capacitance, extracted | 1781 fF |
 | planted layout fault (one Rf link not drawn) | caught by LVS |
 
-signoff/skipt.toml still judges its rows on the schematic, because the review and power testbenches probe devices by their schematic names. The loop margins of the extracted core, from a development run of the loop testbench, are in the design notes, and the part that is not yet met stands in signoff/pending.
+signoff/skipt.toml lists skipt_core as its one leaf with the same layout, so every row of the results above runs on this extracted netlist. The review, power and xnoise testbenches probe devices by their schematic names, so they run on the schematic only (`make review`) and no row judges them. What each loop lost to the wiring is tabled in the design notes.
 
 ## Using it
 
@@ -131,7 +132,7 @@ Run the tests, as CI does (pytest on the measurement scripts, then `signoff run`
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings (outside CI, about ten minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
+`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
 
 | testbench | prints |
 |---|---|
@@ -145,10 +146,11 @@ make test
 | bench/idd.spice | idd_ua (transient) |
 | bench/startup.spice | err_mv (supply ramp from zero) |
 | bench/settle.spice | t_us (measure.settle) |
-| bench/review.spice | standby and pair currents, rx, gate-node poles, X-device headroom from dark to 25 uA |
+| bench/headroom.spice | x_pmos_vsd_min_mv and the NMOS pair's lowest VDS, from dark to 25 uA |
+| bench/review.spice | standby and pair currents, rx, gate-node poles (schematic only, as it probes devices) |
 | bench/power.spice | supply current by block and its main branches |
 | bench/xnoise.spice | drain noise of one X device of each type at standby |
 
-The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run. One drops a segment of Rf and must fail step_tt, and the other halves the NMOS Z replica and must fail the dark row. Both are caught.
+The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run, to the schematic and to the layout script alike, so that the faulty core is drawn and extracted too. One drops a segment of Rf and must fail step_tt, and the other halves the NMOS Z replica and must fail the dark row. Both are caught on the extracted core.
 
 The design choices and the failures met on the way are in doc/design_notes.md, and the review findings with the testbench that covers each are in doc/design_review.rst.

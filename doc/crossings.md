@@ -1,508 +1,484 @@
 # SKIPT at the crossings
 
-Written by `make crossings`, which runs `signoff sim signoff/crossings/skipt_crossings.toml startup dc step ac loop review --corner CORNER --samples 0` on the schematic at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected.
+Written by `make crossings`, which runs `signoff sim signoff/crossings/skipt_crossings.toml startup dc step ac loop headroom --corner CORNER --samples 0` on the extracted core at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected.
 
 ## ss_085C_1v62_rlow
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.9772 | MHz | ss_085C_1v62_rlow | 4.9772 | 4.9772 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 56.484 | deg | ss_085C_1v62_rlow | 56.484 | 56.484 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0013426 | % FS | ss_085C_1v62_rlow | 0.0013426 | 0.0013426 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.655 | V | ss_085C_1v62_rlow | 0.655 | 0.655 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.041296 | % | ss_085C_1v62_rlow | -0.041296 | -0.041296 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.50176 | mV | ss_085C_1v62_rlow | 0.50176 | 0.50176 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.197 | kOhm | ss_085C_1v62_rlow | 26.197 | 26.197 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 53.456 | deg | ss_085C_1v62_rlow | 53.456 | 53.456 | missed on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 65.66 | deg | ss_085C_1v62_rlow | 65.66 | 65.66 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.50176 | mV | ss_085C_1v62_rlow | 0.50176 | 0.50176 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 5.6128 | % | ss_085C_1v62_rlow | 5.6128 | 5.6128 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 27.539 | % | ss_085C_1v62_rlow | 27.539 | 27.539 | missed on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 95.048 | mV | ss_085C_1v62_rlow | 95.048 | 95.048 | missed on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 5.176 | MHz | ss_085C_1v62_rlow | 5.176 | 5.176 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 55.008 | deg | ss_085C_1v62_rlow | 55.008 | 55.008 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.001498 | % FS | ss_085C_1v62_rlow | 0.001498 | 0.001498 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.655 | V | ss_085C_1v62_rlow | 0.655 | 0.655 | missed |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.042669 | % | ss_085C_1v62_rlow | -0.042669 | -0.042669 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -0.50919 | mV | ss_085C_1v62_rlow | -0.50919 | -0.50919 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.196 | kOhm | ss_085C_1v62_rlow | 26.196 | 26.196 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 50.392 | deg | ss_085C_1v62_rlow | 50.392 | 50.392 | missed |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 65.102 | deg | ss_085C_1v62_rlow | 65.102 | 65.102 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.50919 | mV | ss_085C_1v62_rlow | 0.50919 | 0.50919 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 5.5089 | % | ss_085C_1v62_rlow | 5.5089 | 5.5089 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 26.526 | % | ss_085C_1v62_rlow | 26.526 | 26.526 | missed |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 94.305 | mV | ss_085C_1v62_rlow | 94.305 | 94.305 | missed |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0005 err_mv = 0.501764 
+swing_mv = 0.0002 err_mv = 0.509192 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.501763 dark_sweep_mv = 0.501763 
+dark_tran_mv = -0.50919 dark_sweep_mv = -0.50919 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.655005 rf_kohm = 26.211 gain_err_pct = -0.0412956 
-back_swing_mv = 0 overshoot_rise_pct = 5.61278 overshoot_fall_pct = 27.5386 in_min_v = 0.472914 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.654996 rf_kohm = 26.211 gain_err_pct = -0.0426691 
+back_swing_mv = 0 overshoot_rise_pct = 5.50889 overshoot_fall_pct = 26.5262 in_min_v = 0.470781 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 5.06764 bw_mhz_at_1000na = 5.07356 bw_mhz_at_1500na = 5.0777 bw_mhz_at_2000na = 
-5.08276 bw_mhz_at_2500na = 5.08845 bw_mhz_at_3000na = 5.0944 bw_mhz_at_3500na = 5.10012 
-bw_mhz_at_4000na = 5.10514 bw_mhz_at_5000na = 5.1115 bw_mhz_at_7500na = 5.10116 bw_mhz_at_10000na = 
-5.07058 bw_mhz_at_15000na = 5.01477 bw_mhz_at_20000na = 4.9881 bw_mhz_at_25000na = 4.97722 bw_mhz = 
-4.97722 
+bw_mhz_at_0na = 5.20181 bw_mhz_at_1000na = 5.21744 bw_mhz_at_1500na = 5.22768 bw_mhz_at_2000na = 
+5.24053 bw_mhz_at_2500na = 5.25608 bw_mhz_at_3000na = 5.27401 bw_mhz_at_3500na = 5.29359 
+bw_mhz_at_4000na = 5.31373 bw_mhz_at_5000na = 5.3503 bw_mhz_at_7500na = 5.36902 bw_mhz_at_10000na = 
+5.30273 bw_mhz_at_15000na = 5.21983 bw_mhz_at_20000na = 5.17657 bw_mhz_at_25000na = 5.17597 bw_mhz 
+= 5.17597 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 56.4843 pm_deg_fc_mhz_at_0na = 2.76188 pm_x_deg_at_0na = 53.4565 
-pm_x_deg_fc_mhz_at_0na = 5.13826 pm_o_deg_at_0na = 66.228 pm_o_deg_fc_mhz_at_0na = 2.59017 
-pm_deg_at_1000na = 56.678 pm_deg_fc_mhz_at_1000na = 2.77472 pm_x_deg_at_1000na = 53.4821 
-pm_x_deg_fc_mhz_at_1000na = 5.17274 pm_o_deg_at_1000na = 66.1031 pm_o_deg_fc_mhz_at_1000na = 2.6065 
-pm_deg_at_2000na = 56.8486 pm_deg_fc_mhz_at_2000na = 2.78778 pm_x_deg_at_2000na = 53.4898 
-pm_x_deg_fc_mhz_at_2000na = 5.20554 pm_o_deg_at_2000na = 65.9879 pm_o_deg_fc_mhz_at_2000na = 
-2.62268 pm_deg_at_2500na = 56.9315 pm_deg_fc_mhz_at_2500na = 2.79461 pm_x_deg_at_2500na = 53.4889 
-pm_x_deg_fc_mhz_at_2500na = 5.22217 pm_o_deg_at_2500na = 65.9324 pm_o_deg_fc_mhz_at_2500na = 2.631 
-pm_deg_at_3000na = 57.0154 pm_deg_fc_mhz_at_3000na = 2.80154 pm_x_deg_at_3000na = 53.4873 
-pm_x_deg_fc_mhz_at_3000na = 5.23904 pm_o_deg_at_3000na = 65.879 pm_o_deg_fc_mhz_at_3000na = 2.63942 
-pm_deg_at_3500na = 57.1015 pm_deg_fc_mhz_at_3500na = 2.80842 pm_x_deg_at_3500na = 53.4871 
-pm_x_deg_fc_mhz_at_3500na = 5.25603 pm_o_deg_at_3500na = 65.8288 pm_o_deg_fc_mhz_at_3500na = 
-2.64781 pm_deg_at_4000na = 57.1905 pm_deg_fc_mhz_at_4000na = 2.81507 pm_x_deg_at_4000na = 53.4904 
-pm_x_deg_fc_mhz_at_4000na = 5.27294 pm_o_deg_at_4000na = 65.7829 pm_o_deg_fc_mhz_at_4000na = 
-2.65599 pm_deg_at_6000na = 57.5631 pm_deg_fc_mhz_at_6000na = 2.83624 pm_x_deg_at_6000na = 53.5617 
-pm_x_deg_fc_mhz_at_6000na = 5.33479 pm_o_deg_at_6000na = 65.6599 pm_o_deg_fc_mhz_at_6000na = 
-2.68352 pm_deg_at_12000na = 58.4254 pm_deg_fc_mhz_at_12000na = 2.84748 pm_x_deg_at_12000na = 
-54.0207 pm_x_deg_fc_mhz_at_12000na = 5.4216 pm_o_deg_at_12000na = 65.7161 
-pm_o_deg_fc_mhz_at_12000na = 2.70915 pm_deg_at_25000na = 58.542 pm_deg_fc_mhz_at_25000na = 2.82378 
-pm_x_deg_at_25000na = 54.3255 pm_x_deg_fc_mhz_at_25000na = 5.38998 pm_o_deg_at_25000na = 66.2691 
-pm_o_deg_fc_mhz_at_25000na = 2.69101 pm_deg = 56.4843 pm_x_deg = 53.4565 pm_o_deg = 65.6599 
+pm_deg_at_0na = 55.0084 pm_deg_fc_mhz_at_0na = 2.74023 pm_x_deg_at_0na = 50.7791 
+pm_x_deg_fc_mhz_at_0na = 4.99959 pm_o_deg_at_0na = 66.0092 pm_o_deg_fc_mhz_at_0na = 2.55939 
+pm_deg_at_1000na = 55.3229 pm_deg_fc_mhz_at_1000na = 2.7591 pm_x_deg_at_1000na = 50.7978 
+pm_x_deg_fc_mhz_at_1000na = 5.0512 pm_o_deg_at_1000na = 65.8221 pm_o_deg_fc_mhz_at_1000na = 2.58252 
+pm_deg_at_2000na = 55.5293 pm_deg_fc_mhz_at_2000na = 2.77802 pm_x_deg_at_2000na = 50.7523 
+pm_x_deg_fc_mhz_at_2000na = 5.09451 pm_o_deg_at_2000na = 65.662 pm_o_deg_fc_mhz_at_2000na = 2.60436 
+pm_deg_at_2500na = 55.607 pm_deg_fc_mhz_at_2500na = 2.78839 pm_x_deg_at_2500na = 50.7092 
+pm_x_deg_fc_mhz_at_2500na = 5.11536 pm_o_deg_at_2500na = 65.5831 pm_o_deg_fc_mhz_at_2500na = 
+2.61581 pm_deg_at_3000na = 55.6751 pm_deg_fc_mhz_at_3000na = 2.79945 pm_x_deg_at_3000na = 50.6553 
+pm_x_deg_fc_mhz_at_3000na = 5.13641 pm_o_deg_at_3000na = 65.5036 pm_o_deg_fc_mhz_at_3000na = 2.6278 
+pm_deg_at_3500na = 55.7391 pm_deg_fc_mhz_at_3500na = 2.81105 pm_x_deg_at_3500na = 50.595 
+pm_x_deg_fc_mhz_at_3500na = 5.15783 pm_o_deg_at_3500na = 65.424 pm_o_deg_fc_mhz_at_3500na = 2.64025 
+pm_deg_at_4000na = 55.8009 pm_deg_fc_mhz_at_4000na = 2.82285 pm_x_deg_at_4000na = 50.5336 
+pm_x_deg_fc_mhz_at_4000na = 5.17957 pm_o_deg_at_4000na = 65.3462 pm_o_deg_fc_mhz_at_4000na = 
+2.65292 pm_deg_at_6000na = 56.1137 pm_deg_fc_mhz_at_6000na = 2.86292 pm_x_deg_at_6000na = 50.3924 
+pm_x_deg_fc_mhz_at_6000na = 5.26221 pm_o_deg_at_6000na = 65.1015 pm_o_deg_fc_mhz_at_6000na = 
+2.69786 pm_deg_at_12000na = 57.2926 pm_deg_fc_mhz_at_12000na = 2.86022 pm_x_deg_at_12000na = 
+51.0682 pm_x_deg_fc_mhz_at_12000na = 5.35014 pm_o_deg_at_12000na = 65.1882 
+pm_o_deg_fc_mhz_at_12000na = 2.71475 pm_deg_at_25000na = 57.4296 pm_deg_fc_mhz_at_25000na = 2.83162 
+pm_x_deg_at_25000na = 51.4053 pm_x_deg_fc_mhz_at_25000na = 5.31192 pm_o_deg_at_25000na = 65.8699 
+pm_o_deg_fc_mhz_at_25000na = 2.69126 pm_deg = 55.0084 pm_x_deg = 50.3924 pm_o_deg = 65.1015 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.31413 x_standby_n_ua = 2.31418 buffer_standby_p_ua = 16.9655 buffer_standby_n_ua 
-= 16.8905 buffer_supply_ua = 38.1605 buffer_nbias_headroom_v = 0.250269 npair_ua = 1.93448 
-npair_gm_us = 19.6326 ppair_ua = 73.5364 ppair_gm_us = 585.1 a_g_t = 9.16502 rx_ohm = 2377.18 
-x_pole_mhz = 3.34755 t_pole_mhz = 32.8785 gp_pole_mhz = 28.8635 gn_pole_mhz = 36.9384 
-x_pmos_vsd_min_mv = 95.0478 x_nmos_vds_min_mv = 313.083 x_pmos_cascode_vsd_min_mv = 290.193 
-x_nmos_cascode_vds_min_mv = 145.472 
+x_pmos_vsd_min_mv = 94.3047 x_nmos_vds_min_mv = 314.152 x_pmos_cascode_vsd_min_mv = 284.599 
+x_nmos_cascode_vds_min_mv = 142.713 
 ```
 
 ## ss_n20C_1v62_rlow
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.7577 | MHz | ss_n20C_1v62_rlow | 4.7577 | 4.7577 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 60.919 | deg | ss_n20C_1v62_rlow | 60.919 | 60.919 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00036211 | % FS | ss_n20C_1v62_rlow | 0.00036211 | 0.00036211 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.62195 | V | ss_n20C_1v62_rlow | 0.62195 | 0.62195 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.027744 | % | ss_n20C_1v62_rlow | -0.027744 | -0.027744 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | -0.9198 | mV | ss_n20C_1v62_rlow | -0.9198 | -0.9198 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 24.877 | kOhm | ss_n20C_1v62_rlow | 24.877 | 24.877 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 60.926 | deg | ss_n20C_1v62_rlow | 60.926 | 60.926 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.296 | deg | ss_n20C_1v62_rlow | 66.296 | 66.296 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.9198 | mV | ss_n20C_1v62_rlow | 0.9198 | 0.9198 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 6.0309 | % | ss_n20C_1v62_rlow | 6.0309 | 6.0309 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 27.793 | % | ss_n20C_1v62_rlow | 27.793 | 27.793 | missed on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 93.531 | mV | ss_n20C_1v62_rlow | 93.531 | 93.531 | missed on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.9225 | MHz | ss_n20C_1v62_rlow | 4.9225 | 4.9225 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 60.172 | deg | ss_n20C_1v62_rlow | 60.172 | 60.172 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00042337 | % FS | ss_n20C_1v62_rlow | 0.00042337 | 0.00042337 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.62195 | V | ss_n20C_1v62_rlow | 0.62195 | 0.62195 | missed |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.02858 | % | ss_n20C_1v62_rlow | -0.02858 | -0.02858 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -2.0746 | mV | ss_n20C_1v62_rlow | -2.0746 | -2.0746 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 24.876 | kOhm | ss_n20C_1v62_rlow | 24.876 | 24.876 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 58.194 | deg | ss_n20C_1v62_rlow | 58.194 | 58.194 | met |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 68.08 | deg | ss_n20C_1v62_rlow | 68.08 | 68.08 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 2.0746 | mV | ss_n20C_1v62_rlow | 2.0746 | 2.0746 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 7.9595 | % | ss_n20C_1v62_rlow | 7.9595 | 7.9595 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 26.251 | % | ss_n20C_1v62_rlow | 26.251 | 26.251 | missed |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 92.786 | mV | ss_n20C_1v62_rlow | 92.786 | 92.786 | missed |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0138 err_mv = 0.9198 
+swing_mv = 0.0054 err_mv = 2.07457 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = -0.919802 dark_sweep_mv = -0.919801 
+dark_tran_mv = -2.07466 dark_sweep_mv = -2.07456 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.621951 rf_kohm = 24.8849 gain_err_pct = -0.0277437 
-back_swing_mv = 0 overshoot_rise_pct = 6.03086 overshoot_fall_pct = 27.7932 in_min_v = 0.475271 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.621946 rf_kohm = 24.8849 gain_err_pct = -0.0285795 
+back_swing_mv = 0 overshoot_rise_pct = 7.95954 overshoot_fall_pct = 26.251 in_min_v = 0.473342 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 4.83717 bw_mhz_at_1000na = 4.82793 bw_mhz_at_1500na = 4.82445 bw_mhz_at_2000na = 
-4.82187 bw_mhz_at_2500na = 4.82034 bw_mhz_at_3000na = 4.81977 bw_mhz_at_3500na = 4.82024 
-bw_mhz_at_4000na = 4.82162 bw_mhz_at_5000na = 4.82634 bw_mhz_at_7500na = 4.83529 bw_mhz_at_10000na 
-= 4.81733 bw_mhz_at_15000na = 4.77497 bw_mhz_at_20000na = 4.75767 bw_mhz_at_25000na = 4.7584 bw_mhz 
-= 4.75767 
+bw_mhz_at_0na = 4.97741 bw_mhz_at_1000na = 4.96369 bw_mhz_at_1500na = 4.95776 bw_mhz_at_2000na = 
+4.95249 bw_mhz_at_2500na = 4.9481 bw_mhz_at_3000na = 4.94488 bw_mhz_at_3500na = 4.94305 
+bw_mhz_at_4000na = 4.94286 bw_mhz_at_5000na = 4.94903 bw_mhz_at_7500na = 4.99657 bw_mhz_at_10000na 
+= 4.99685 bw_mhz_at_15000na = 4.93915 bw_mhz_at_20000na = 4.92248 bw_mhz_at_25000na = 4.93272 
+bw_mhz = 4.92248 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 60.9557 pm_deg_fc_mhz_at_0na = 2.92508 pm_x_deg_at_0na = 60.9261 
-pm_x_deg_fc_mhz_at_0na = 6.08475 pm_o_deg_at_0na = 66.2955 pm_o_deg_fc_mhz_at_0na = 24.2691 
-pm_deg_at_1000na = 60.9464 pm_deg_fc_mhz_at_1000na = 2.92211 pm_x_deg_at_1000na = 60.9865 
-pm_x_deg_fc_mhz_at_1000na = 6.07694 pm_o_deg_at_1000na = 68.002 pm_o_deg_fc_mhz_at_1000na = 24.1711 
-pm_deg_at_2000na = 60.9322 pm_deg_fc_mhz_at_2000na = 2.92019 pm_x_deg_at_2000na = 61.0291 
-pm_x_deg_fc_mhz_at_2000na = 6.07046 pm_o_deg_at_2000na = 68.5104 pm_o_deg_fc_mhz_at_2000na = 
-2.77239 pm_deg_at_2500na = 60.9257 pm_deg_fc_mhz_at_2500na = 2.91991 pm_x_deg_at_2500na = 61.0429 
-pm_x_deg_fc_mhz_at_2500na = 6.06845 pm_o_deg_at_2500na = 68.4996 pm_o_deg_fc_mhz_at_2500na = 
-2.77269 pm_deg_at_3000na = 60.921 pm_deg_fc_mhz_at_3000na = 2.92019 pm_x_deg_at_3000na = 61.0516 
-pm_x_deg_fc_mhz_at_3000na = 6.06766 pm_o_deg_at_3000na = 68.4849 pm_o_deg_fc_mhz_at_3000na = 
-2.77357 pm_deg_at_3500na = 60.9194 pm_deg_fc_mhz_at_3500na = 2.92111 pm_x_deg_at_3500na = 61.0555 
-pm_x_deg_fc_mhz_at_3500na = 6.0683 pm_o_deg_at_3500na = 68.4665 pm_o_deg_fc_mhz_at_3500na = 2.77511 
-pm_deg_at_4000na = 60.9219 pm_deg_fc_mhz_at_4000na = 2.92267 pm_x_deg_at_4000na = 61.0552 
-pm_x_deg_fc_mhz_at_4000na = 6.07058 pm_o_deg_at_4000na = 68.4449 pm_o_deg_fc_mhz_at_4000na = 
-2.77734 pm_deg_at_6000na = 60.9949 pm_deg_fc_mhz_at_6000na = 2.93459 pm_x_deg_at_6000na = 61.0373 
-pm_x_deg_fc_mhz_at_6000na = 6.09693 pm_o_deg_at_6000na = 68.3461 pm_o_deg_fc_mhz_at_6000na = 2.7925 
-pm_deg_at_12000na = 61.6841 pm_deg_fc_mhz_at_12000na = 2.955 pm_x_deg_at_12000na = 61.3309 
-pm_x_deg_fc_mhz_at_12000na = 6.20609 pm_o_deg_at_12000na = 68.4132 pm_o_deg_fc_mhz_at_12000na = 
-2.82453 pm_deg_at_25000na = 61.7164 pm_deg_fc_mhz_at_25000na = 2.93781 pm_x_deg_at_25000na = 
-61.5405 pm_x_deg_fc_mhz_at_25000na = 6.17206 pm_o_deg_at_25000na = 68.9456 
-pm_o_deg_fc_mhz_at_25000na = 2.81054 pm_deg = 60.9194 pm_x_deg = 60.9261 pm_o_deg = 66.2955 
+pm_deg_at_0na = 60.4592 pm_deg_fc_mhz_at_0na = 2.94182 pm_x_deg_at_0na = 58.1938 
+pm_x_deg_fc_mhz_at_0na = 6.09307 pm_o_deg_at_0na = 68.1205 pm_o_deg_fc_mhz_at_0na = 2.79185 
+pm_deg_at_1000na = 60.4259 pm_deg_fc_mhz_at_1000na = 2.93557 pm_x_deg_at_1000na = 58.2709 
+pm_x_deg_fc_mhz_at_1000na = 6.07729 pm_o_deg_at_1000na = 68.1441 pm_o_deg_fc_mhz_at_1000na = 
+2.78657 pm_deg_at_2000na = 60.3801 pm_deg_fc_mhz_at_2000na = 2.92945 pm_x_deg_at_2000na = 58.3327 
+pm_x_deg_fc_mhz_at_2000na = 6.06088 pm_o_deg_at_2000na = 68.1595 pm_o_deg_fc_mhz_at_2000na = 
+2.78116 pm_deg_at_2500na = 60.3538 pm_deg_fc_mhz_at_2500na = 2.92674 pm_x_deg_at_2500na = 58.3569 
+pm_x_deg_fc_mhz_at_2500na = 6.05304 pm_o_deg_at_2500na = 68.1633 pm_o_deg_fc_mhz_at_2500na = 
+2.77874 pm_deg_at_3000na = 60.3258 pm_deg_fc_mhz_at_3000na = 2.92449 pm_x_deg_at_3000na = 58.3754 
+pm_x_deg_fc_mhz_at_3000na = 6.04585 pm_o_deg_at_3000na = 68.1637 pm_o_deg_fc_mhz_at_3000na = 
+2.77673 pm_deg_at_3500na = 60.2968 pm_deg_fc_mhz_at_3500na = 2.92287 pm_x_deg_at_3500na = 58.3872 
+pm_x_deg_fc_mhz_at_3500na = 6.03967 pm_o_deg_at_3500na = 68.1603 pm_o_deg_fc_mhz_at_3500na = 
+2.77533 pm_deg_at_4000na = 60.2675 pm_deg_fc_mhz_at_4000na = 2.92212 pm_x_deg_at_4000na = 58.3909 
+pm_x_deg_fc_mhz_at_4000na = 6.03493 pm_o_deg_at_4000na = 68.1527 pm_o_deg_fc_mhz_at_4000na = 
+2.77477 pm_deg_at_6000na = 60.1722 pm_deg_fc_mhz_at_6000na = 2.93178 pm_x_deg_at_6000na = 58.303 
+pm_x_deg_fc_mhz_at_6000na = 6.03891 pm_o_deg_at_6000na = 68.0804 pm_o_deg_fc_mhz_at_6000na = 
+2.78494 pm_deg_at_12000na = 60.7394 pm_deg_fc_mhz_at_12000na = 2.96205 pm_x_deg_at_12000na = 
+58.3838 pm_x_deg_fc_mhz_at_12000na = 6.14318 pm_o_deg_at_12000na = 68.1864 
+pm_o_deg_fc_mhz_at_12000na = 2.82336 pm_deg_at_25000na = 60.6201 pm_deg_fc_mhz_at_25000na = 2.94218 
+pm_x_deg_at_25000na = 58.5284 pm_x_deg_fc_mhz_at_25000na = 6.08523 pm_o_deg_at_25000na = 68.9027 
+pm_o_deg_fc_mhz_at_25000na = 2.80321 pm_deg = 60.1722 pm_x_deg = 58.1938 pm_o_deg = 68.0804 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.30598 x_standby_n_ua = 2.30611 buffer_standby_p_ua = 14.4812 buffer_standby_n_ua 
-= 14.4774 buffer_supply_ua = 33.9366 buffer_nbias_headroom_v = 0.11356 npair_ua = 0.274953 
-npair_gm_us = 4.08487 ppair_ua = 64.5519 ppair_gm_us = 621.517 a_g_t = 8.76332 rx_ohm = 2224.91 
-x_pole_mhz = 3.57666 t_pole_mhz = 39.2735 gp_pole_mhz = 33.3912 gn_pole_mhz = 47.2046 
-x_pmos_vsd_min_mv = 93.5305 x_nmos_vds_min_mv = 240.251 x_pmos_cascode_vsd_min_mv = 336.04 
-x_nmos_cascode_vds_min_mv = 218.902 
+x_pmos_vsd_min_mv = 92.7856 x_nmos_vds_min_mv = 241.15 x_pmos_cascode_vsd_min_mv = 329.688 
+x_nmos_cascode_vds_min_mv = 216.393 
 ```
 
 ## ff_085C_1v62
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.6929 | MHz | ff_085C_1v62 | 4.6929 | 4.6929 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 58.422 | deg | ff_085C_1v62 | 58.422 | 58.422 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0010753 | % FS | ff_085C_1v62 | 0.0010753 | 0.0010753 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.66531 | V | ff_085C_1v62 | 0.66531 | 0.66531 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.034378 | % | ff_085C_1v62 | -0.034378 | -0.034378 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.41263 | mV | ff_085C_1v62 | 0.41263 | 0.41263 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.61 | kOhm | ff_085C_1v62 | 26.61 | 26.61 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 56.653 | deg | ff_085C_1v62 | 56.653 | 56.653 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 68.093 | deg | ff_085C_1v62 | 68.093 | 68.093 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.41263 | mV | ff_085C_1v62 | 0.41263 | 0.41263 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 4.2219 | % | ff_085C_1v62 | 4.2219 | 4.2219 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 25.227 | % | ff_085C_1v62 | 25.227 | 25.227 | missed on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 105.7 | mV | ff_085C_1v62 | 105.7 | 105.7 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 4.8796 | MHz | ff_085C_1v62 | 4.8796 | 4.8796 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 56.432 | deg | ff_085C_1v62 | 56.432 | 56.432 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.0011969 | % FS | ff_085C_1v62 | 0.0011969 | 0.0011969 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.66531 | V | ff_085C_1v62 | 0.66531 | 0.66531 | missed |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.034964 | % | ff_085C_1v62 | -0.034964 | -0.034964 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -0.084533 | mV | ff_085C_1v62 | -0.084533 | -0.084533 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 26.609 | kOhm | ff_085C_1v62 | 26.609 | 26.609 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 53.064 | deg | ff_085C_1v62 | 53.064 | 53.064 | missed |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 67.213 | deg | ff_085C_1v62 | 67.213 | 67.213 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.084533 | mV | ff_085C_1v62 | 0.084533 | 0.084533 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 3.8496 | % | ff_085C_1v62 | 3.8496 | 3.8496 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 24.677 | % | ff_085C_1v62 | 24.677 | 24.677 | missed |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 105.28 | mV | ff_085C_1v62 | 105.28 | 105.28 | met |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0019 err_mv = 0.412629 
+swing_mv = 0.0007 err_mv = 0.0845329 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.412629 dark_sweep_mv = 0.412628 
+dark_tran_mv = -0.0845342 dark_sweep_mv = -0.0845333 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.665313 rf_kohm = 26.6217 gain_err_pct = -0.034378 
-back_swing_mv = 0 overshoot_rise_pct = 4.22192 overshoot_fall_pct = 25.2271 in_min_v = 0.473774 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.665309 rf_kohm = 26.6217 gain_err_pct = -0.034964 
+back_swing_mv = 0 overshoot_rise_pct = 3.84964 overshoot_fall_pct = 24.6773 in_min_v = 0.472164 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 4.79997 bw_mhz_at_1000na = 4.81127 bw_mhz_at_1500na = 4.8173 bw_mhz_at_2000na = 
-4.82271 bw_mhz_at_2500na = 4.82683 bw_mhz_at_3000na = 4.82925 bw_mhz_at_3500na = 4.82962 
-bw_mhz_at_4000na = 4.82809 bw_mhz_at_5000na = 4.82027 bw_mhz_at_7500na = 4.78954 bw_mhz_at_10000na 
-= 4.76062 bw_mhz_at_15000na = 4.72207 bw_mhz_at_20000na = 4.70115 bw_mhz_at_25000na = 4.69287 
-bw_mhz = 4.69287 
+bw_mhz_at_0na = 4.9401 bw_mhz_at_1000na = 4.985 bw_mhz_at_1500na = 5.01038 bw_mhz_at_2000na = 
+5.03714 bw_mhz_at_2500na = 5.06279 bw_mhz_at_3000na = 5.08551 bw_mhz_at_3500na = 5.10347 
+bw_mhz_at_4000na = 5.1155 bw_mhz_at_5000na = 5.11915 bw_mhz_at_7500na = 5.04254 bw_mhz_at_10000na = 
+4.96946 bw_mhz_at_15000na = 4.91287 bw_mhz_at_20000na = 4.88384 bw_mhz_at_25000na = 4.87961 bw_mhz 
+= 4.87961 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 58.4223 pm_deg_fc_mhz_at_0na = 2.71339 pm_x_deg_at_0na = 56.6534 
-pm_x_deg_fc_mhz_at_0na = 5.34304 pm_o_deg_at_0na = 68.7909 pm_o_deg_fc_mhz_at_0na = 2.54418 
-pm_deg_at_1000na = 58.775 pm_deg_fc_mhz_at_1000na = 2.73561 pm_x_deg_at_1000na = 56.6666 
-pm_x_deg_fc_mhz_at_1000na = 5.40996 pm_o_deg_at_1000na = 68.601 pm_o_deg_fc_mhz_at_1000na = 2.57068 
-pm_deg_at_2000na = 59.0975 pm_deg_fc_mhz_at_2000na = 2.75677 pm_x_deg_at_2000na = 56.6768 
-pm_x_deg_fc_mhz_at_2000na = 5.47225 pm_o_deg_at_2000na = 68.4346 pm_o_deg_fc_mhz_at_2000na = 
-2.59605 pm_deg_at_2500na = 59.2531 pm_deg_fc_mhz_at_2500na = 2.76638 pm_x_deg_at_2500na = 56.6885 
-pm_x_deg_fc_mhz_at_2500na = 5.50137 pm_o_deg_at_2500na = 68.3622 pm_o_deg_fc_mhz_at_2500na = 
-2.60783 pm_deg_at_3000na = 59.4056 pm_deg_fc_mhz_at_3000na = 2.77503 pm_x_deg_at_3000na = 56.7074 
-pm_x_deg_fc_mhz_at_3000na = 5.52872 pm_o_deg_at_3000na = 68.2984 pm_o_deg_fc_mhz_at_3000na = 
-2.61868 pm_deg_at_3500na = 59.5544 pm_deg_fc_mhz_at_3500na = 2.78256 pm_x_deg_at_3500na = 56.7343 
-pm_x_deg_fc_mhz_at_3500na = 5.55402 pm_o_deg_at_3500na = 68.2438 pm_o_deg_fc_mhz_at_3500na = 
-2.62844 pm_deg_at_4000na = 59.6981 pm_deg_fc_mhz_at_4000na = 2.78892 pm_x_deg_at_4000na = 56.7686 
-pm_x_deg_fc_mhz_at_4000na = 5.57709 pm_o_deg_at_4000na = 68.1983 pm_o_deg_fc_mhz_at_4000na = 
-2.63704 pm_deg_at_6000na = 60.1988 pm_deg_fc_mhz_at_6000na = 2.80452 pm_x_deg_at_6000na = 56.9213 
-pm_x_deg_fc_mhz_at_6000na = 5.64847 pm_o_deg_at_6000na = 68.0933 pm_o_deg_fc_mhz_at_6000na = 
-2.66081 pm_deg_at_12000na = 60.9586 pm_deg_fc_mhz_at_12000na = 2.8109 pm_x_deg_at_12000na = 57.2658 
-pm_x_deg_fc_mhz_at_12000na = 5.73148 pm_o_deg_at_12000na = 68.1173 pm_o_deg_fc_mhz_at_12000na = 
-2.68073 pm_deg_at_25000na = 61.0271 pm_deg_fc_mhz_at_25000na = 2.79127 pm_x_deg_at_25000na = 57.538 
-pm_x_deg_fc_mhz_at_25000na = 5.7007 pm_o_deg_at_25000na = 68.6 pm_o_deg_fc_mhz_at_25000na = 2.66729 
-pm_deg = 58.4223 pm_x_deg = 56.6534 pm_o_deg = 68.0933 
+pm_deg_at_0na = 56.432 pm_deg_fc_mhz_at_0na = 2.67715 pm_x_deg_at_0na = 53.5874 
+pm_x_deg_fc_mhz_at_0na = 5.08742 pm_o_deg_at_0na = 68.381 pm_o_deg_fc_mhz_at_0na = 2.49794 
+pm_deg_at_1000na = 56.8215 pm_deg_fc_mhz_at_1000na = 2.71248 pm_x_deg_at_1000na = 53.4465 
+pm_x_deg_fc_mhz_at_1000na = 5.17438 pm_o_deg_at_1000na = 68.0847 pm_o_deg_fc_mhz_at_1000na = 2.5367 
+pm_deg_at_2000na = 57.1258 pm_deg_fc_mhz_at_2000na = 2.74825 pm_x_deg_at_2000na = 53.2741 
+pm_x_deg_fc_mhz_at_2000na = 5.25395 pm_o_deg_at_2000na = 67.8108 pm_o_deg_fc_mhz_at_2000na = 
+2.57456 pm_deg_at_2500na = 57.2707 pm_deg_fc_mhz_at_2500na = 2.76554 pm_x_deg_at_2500na = 53.1936 
+pm_x_deg_fc_mhz_at_2500na = 5.29205 pm_o_deg_at_2500na = 67.6866 pm_o_deg_fc_mhz_at_2500na = 
+2.59305 pm_deg_at_3000na = 57.4196 pm_deg_fc_mhz_at_3000na = 2.78168 pm_x_deg_at_3000na = 53.1276 
+pm_x_deg_fc_mhz_at_3000na = 5.32871 pm_o_deg_at_3000na = 67.5734 pm_o_deg_fc_mhz_at_3000na = 
+2.61064 pm_deg_at_3500na = 57.5761 pm_deg_fc_mhz_at_3500na = 2.79607 pm_x_deg_at_3500na = 53.0828 
+pm_x_deg_fc_mhz_at_3500na = 5.36341 pm_o_deg_at_3500na = 67.4736 pm_o_deg_fc_mhz_at_3500na = 
+2.62678 pm_deg_at_4000na = 57.7415 pm_deg_fc_mhz_at_4000na = 2.80821 pm_x_deg_at_4000na = 53.0639 
+pm_x_deg_fc_mhz_at_4000na = 5.39555 pm_o_deg_at_4000na = 67.389 pm_o_deg_fc_mhz_at_4000na = 2.64101 
+pm_deg_at_6000na = 58.4453 pm_deg_fc_mhz_at_6000na = 2.83062 pm_x_deg_at_6000na = 53.2487 
+pm_x_deg_fc_mhz_at_6000na = 5.49012 pm_o_deg_at_6000na = 67.2128 pm_o_deg_fc_mhz_at_6000na = 
+2.67407 pm_deg_at_12000na = 59.5902 pm_deg_fc_mhz_at_12000na = 2.81024 pm_x_deg_at_12000na = 
+54.0464 pm_x_deg_fc_mhz_at_12000na = 5.55909 pm_o_deg_at_12000na = 67.3201 
+pm_o_deg_fc_mhz_at_12000na = 2.67395 pm_deg_at_25000na = 59.6521 pm_deg_fc_mhz_at_25000na = 2.78571 
+pm_x_deg_at_25000na = 54.3104 pm_x_deg_fc_mhz_at_25000na = 5.52052 pm_o_deg_at_25000na = 67.9489 
+pm_o_deg_fc_mhz_at_25000na = 2.65484 pm_deg = 56.432 pm_x_deg = 53.0639 pm_o_deg = 67.2128 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.38181 x_standby_n_ua = 2.38177 buffer_standby_p_ua = 16.5369 buffer_standby_n_ua 
-= 16.4664 buffer_supply_ua = 38.0895 buffer_nbias_headroom_v = 0.336122 npair_ua = 2.63159 
-npair_gm_us = 26.4841 ppair_ua = 74.9404 ppair_gm_us = 594.283 a_g_t = 9.51808 rx_ohm = 2338.46 
-x_pole_mhz = 3.40299 t_pole_mhz = 34.2796 gp_pole_mhz = 30.1699 gn_pole_mhz = 38.6519 
-x_pmos_vsd_min_mv = 105.699 x_nmos_vds_min_mv = 292.504 x_pmos_cascode_vsd_min_mv = 266.028 
-x_nmos_cascode_vds_min_mv = 161.892 
+x_pmos_vsd_min_mv = 105.275 x_nmos_vds_min_mv = 292.136 x_pmos_cascode_vsd_min_mv = 259.874 
+x_nmos_cascode_vds_min_mv = 161.296 
 ```
 
 ## ff_085C_1v62_rhigh
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 2.3013 | MHz | ff_085C_1v62_rhigh | 2.3013 | 2.3013 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 70.647 | deg | ff_085C_1v62_rhigh | 70.647 | 70.647 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.13482 | % FS | ff_085C_1v62_rhigh | 0.13482 | 0.13482 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.8861 | V | ff_085C_1v62_rhigh | 0.8861 | 0.8861 | missed on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.16132 | % | ff_085C_1v62_rhigh | -0.16132 | -0.16132 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.71668 | mV | ff_085C_1v62_rhigh | 0.71668 | 0.71668 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 34.489 | kOhm | ff_085C_1v62_rhigh | 34.489 | 34.489 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 69.194 | deg | ff_085C_1v62_rhigh | 69.194 | 69.194 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 67.555 | deg | ff_085C_1v62_rhigh | 67.555 | 67.555 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.71668 | mV | ff_085C_1v62_rhigh | 0.71668 | 0.71668 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 1.314 | % | ff_085C_1v62_rhigh | 1.314 | 1.314 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 13.745 | % | ff_085C_1v62_rhigh | 13.745 | 13.745 | met on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 103.36 | mV | ff_085C_1v62_rhigh | 103.36 | 103.36 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 2.3141 | MHz | ff_085C_1v62_rhigh | 2.3141 | 2.3141 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 69.134 | deg | ff_085C_1v62_rhigh | 69.134 | 69.134 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.16264 | % FS | ff_085C_1v62_rhigh | 0.16264 | 0.16264 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.88584 | V | ff_085C_1v62_rhigh | 0.88584 | 0.88584 | missed |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.18994 | % | ff_085C_1v62_rhigh | -0.18994 | -0.18994 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.25066 | mV | ff_085C_1v62_rhigh | 0.25066 | 0.25066 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 34.265 | kOhm | ff_085C_1v62_rhigh | 34.265 | 34.265 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 66.161 | deg | ff_085C_1v62_rhigh | 66.161 | 66.161 | met |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 72.491 | deg | ff_085C_1v62_rhigh | 72.491 | 72.491 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.25066 | mV | ff_085C_1v62_rhigh | 0.25066 | 0.25066 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 1.2019 | % | ff_085C_1v62_rhigh | 1.2019 | 1.2019 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 13.537 | % | ff_085C_1v62_rhigh | 13.537 | 13.537 | met |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 98.139 | mV | ff_085C_1v62_rhigh | 98.139 | 98.139 | missed |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0007 err_mv = 0.716678 
+swing_mv = 0.0007 err_mv = 0.250658 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.716682 dark_sweep_mv = 0.716681 
+dark_tran_mv = 0.250658 dark_sweep_mv = 0.250658 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.886098 rf_kohm = 35.5012 gain_err_pct = -0.161324 
-back_swing_mv = 0 overshoot_rise_pct = 1.31396 overshoot_fall_pct = 13.7446 in_min_v = 0.473765 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.885844 rf_kohm = 35.5012 gain_err_pct = -0.189943 
+back_swing_mv = 0 overshoot_rise_pct = 1.2019 overshoot_fall_pct = 13.5372 in_min_v = 0.472023 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 2.46278 bw_mhz_at_1000na = 2.46493 bw_mhz_at_1500na = 2.46707 bw_mhz_at_2000na = 
-2.46897 bw_mhz_at_2500na = 2.47018 bw_mhz_at_3000na = 2.47046 bw_mhz_at_3500na = 2.46977 
-bw_mhz_at_4000na = 2.46835 bw_mhz_at_5000na = 2.46435 bw_mhz_at_7500na = 2.45326 bw_mhz_at_10000na 
-= 2.44471 bw_mhz_at_15000na = 2.43363 bw_mhz_at_20000na = 2.42798 bw_mhz_at_25000na = 2.30134 
-bw_mhz = 2.30134 
+bw_mhz_at_0na = 2.50466 bw_mhz_at_1000na = 2.51926 bw_mhz_at_1500na = 2.52918 bw_mhz_at_2000na = 
+2.53892 bw_mhz_at_2500na = 2.54697 bw_mhz_at_3000na = 2.55198 bw_mhz_at_3500na = 2.55327 
+bw_mhz_at_4000na = 2.55068 bw_mhz_at_5000na = 2.53691 bw_mhz_at_7500na = 2.50047 bw_mhz_at_10000na 
+= 2.48592 bw_mhz_at_15000na = 2.47201 bw_mhz_at_20000na = 2.46615 bw_mhz_at_25000na = 2.31407 
+bw_mhz = 2.31407 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 70.6473 pm_deg_fc_mhz_at_0na = 1.77424 pm_x_deg_at_0na = 70.3031 
-pm_x_deg_fc_mhz_at_0na = 5.74308 pm_o_deg_at_0na = 67.5548 pm_o_deg_fc_mhz_at_0na = 15.4719 
-pm_deg_at_1000na = 71.1765 pm_deg_fc_mhz_at_1000na = 1.79544 pm_x_deg_at_1000na = 69.9096 
-pm_x_deg_fc_mhz_at_1000na = 5.87068 pm_o_deg_at_1000na = 68.1617 pm_o_deg_fc_mhz_at_1000na = 
-16.7971 pm_deg_at_2000na = 71.5946 pm_deg_fc_mhz_at_2000na = 1.81398 pm_x_deg_at_2000na = 69.6051 
-pm_x_deg_fc_mhz_at_2000na = 5.97491 pm_o_deg_at_2000na = 69.2178 pm_o_deg_fc_mhz_at_2000na = 
-18.0066 pm_deg_at_2500na = 71.7777 pm_deg_fc_mhz_at_2500na = 1.82171 pm_x_deg_at_2500na = 69.4875 
-pm_x_deg_fc_mhz_at_2500na = 6.01973 pm_o_deg_at_2500na = 69.8719 pm_o_deg_fc_mhz_at_2500na = 
-18.6582 pm_deg_at_3000na = 71.9454 pm_deg_fc_mhz_at_3000na = 1.82816 pm_x_deg_at_3000na = 69.3947 
-pm_x_deg_fc_mhz_at_3000na = 6.0595 pm_o_deg_at_3000na = 70.5648 pm_o_deg_fc_mhz_at_3000na = 19.2611 
-pm_deg_at_3500na = 72.0975 pm_deg_fc_mhz_at_3500na = 1.83335 pm_x_deg_at_3500na = 69.3248 
-pm_x_deg_fc_mhz_at_3500na = 6.09421 pm_o_deg_at_3500na = 71.2713 pm_o_deg_fc_mhz_at_3500na = 
-19.8097 pm_deg_at_4000na = 72.2341 pm_deg_fc_mhz_at_4000na = 1.83741 pm_x_deg_at_4000na = 69.2743 
-pm_x_deg_fc_mhz_at_4000na = 6.12415 pm_o_deg_at_4000na = 71.8914 pm_o_deg_fc_mhz_at_4000na = 
-20.4114 pm_deg_at_6000na = 72.6378 pm_deg_fc_mhz_at_6000na = 1.84607 pm_x_deg_at_6000na = 69.1936 
-pm_x_deg_fc_mhz_at_6000na = 6.20556 pm_o_deg_at_6000na = 74.1732 pm_o_deg_fc_mhz_at_6000na = 
-22.3074 pm_deg_at_12000na = 73.0714 pm_deg_fc_mhz_at_12000na = 1.84732 pm_x_deg_at_12000na = 
-69.2834 pm_x_deg_fc_mhz_at_12000na = 6.27337 pm_o_deg_at_12000na = 78.1851 
-pm_o_deg_fc_mhz_at_12000na = 24.1318 pm_deg_at_25000na = 74.7043 pm_deg_fc_mhz_at_25000na = 1.69144 
-pm_x_deg_at_25000na = 71.6604 pm_x_deg_fc_mhz_at_25000na = 5.85652 pm_o_deg_at_25000na = 81.2121 
-pm_o_deg_fc_mhz_at_25000na = 21.1301 pm_deg = 70.6473 pm_x_deg = 69.1936 pm_o_deg = 67.5548 
+pm_deg_at_0na = 69.1344 pm_deg_fc_mhz_at_0na = 1.74057 pm_x_deg_at_0na = 68.0368 
+pm_x_deg_fc_mhz_at_0na = 5.36356 pm_o_deg_at_0na = 72.4911 pm_o_deg_fc_mhz_at_0na = 13.1236 
+pm_deg_at_1000na = 69.8487 pm_deg_fc_mhz_at_1000na = 1.77659 pm_x_deg_at_1000na = 67.4199 
+pm_x_deg_fc_mhz_at_1000na = 5.53342 pm_o_deg_at_1000na = 72.553 pm_o_deg_fc_mhz_at_1000na = 14.5343 
+pm_deg_at_2000na = 70.3478 pm_deg_fc_mhz_at_2000na = 1.80909 pm_x_deg_at_2000na = 66.8889 
+pm_x_deg_fc_mhz_at_2000na = 5.66659 pm_o_deg_at_2000na = 73.4496 pm_o_deg_fc_mhz_at_2000na = 
+15.7452 pm_deg_at_2500na = 70.5684 pm_deg_fc_mhz_at_2500na = 1.82311 pm_x_deg_at_2500na = 66.6301 
+pm_x_deg_fc_mhz_at_2500na = 5.72469 pm_o_deg_at_2500na = 74.1048 pm_o_deg_fc_mhz_at_2500na = 
+16.3894 pm_deg_at_3000na = 70.7812 pm_deg_fc_mhz_at_3000na = 1.83475 pm_x_deg_at_3000na = 66.4216 
+pm_x_deg_fc_mhz_at_3000na = 5.77713 pm_o_deg_at_3000na = 74.856 pm_o_deg_fc_mhz_at_3000na = 17.0295 
+pm_deg_at_3500na = 70.9874 pm_deg_fc_mhz_at_3500na = 1.84349 pm_x_deg_at_3500na = 66.2688 
+pm_x_deg_fc_mhz_at_3500na = 5.82323 pm_o_deg_at_3500na = 75.6634 pm_o_deg_fc_mhz_at_3500na = 
+17.6391 pm_deg_at_4000na = 71.185 pm_deg_fc_mhz_at_4000na = 1.84919 pm_x_deg_at_4000na = 66.1717 
+pm_x_deg_fc_mhz_at_4000na = 5.86237 pm_o_deg_at_4000na = 76.4684 pm_o_deg_fc_mhz_at_4000na = 
+18.3381 pm_deg_at_6000na = 71.8108 pm_deg_fc_mhz_at_6000na = 1.85056 pm_x_deg_at_6000na = 66.1613 
+pm_x_deg_fc_mhz_at_6000na = 5.95472 pm_o_deg_at_6000na = 78.9377 pm_o_deg_fc_mhz_at_6000na = 
+1.80061 pm_deg_at_12000na = 72.33 pm_deg_fc_mhz_at_12000na = 1.84145 pm_x_deg_at_12000na = 66.3951 
+pm_x_deg_fc_mhz_at_12000na = 6.00782 pm_o_deg_at_12000na = 78.916 pm_o_deg_fc_mhz_at_12000na = 
+1.79852 pm_deg_at_25000na = 74.5371 pm_deg_fc_mhz_at_25000na = 1.6613 pm_x_deg_at_25000na = 69.3383 
+pm_x_deg_fc_mhz_at_25000na = 5.58613 pm_o_deg_at_25000na = 82.9228 pm_o_deg_fc_mhz_at_25000na = 
+1.65137 pm_deg = 69.1344 pm_x_deg = 66.1613 pm_o_deg = 72.4911 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.39081 x_standby_n_ua = 2.39081 buffer_standby_p_ua = 13.8242 buffer_standby_n_ua 
-= 13.7385 buffer_supply_ua = 34.8643 buffer_nbias_headroom_v = 0.336124 npair_ua = 2.63317 
-npair_gm_us = 26.4999 ppair_ua = 74.9337 ppair_gm_us = 594.112 a_g_t = 10.5364 rx_ohm = 2320.29 
-x_pole_mhz = 3.42964 t_pole_mhz = 31.6695 gp_pole_mhz = 28.2258 gn_pole_mhz = 35.416 
-x_pmos_vsd_min_mv = 103.358 x_nmos_vds_min_mv = 277.185 x_pmos_cascode_vsd_min_mv = 24.4625 
-x_nmos_cascode_vds_min_mv = 160.489 
+x_pmos_vsd_min_mv = 98.1392 x_nmos_vds_min_mv = 276.856 x_pmos_cascode_vsd_min_mv = 22.3913 
+x_nmos_cascode_vds_min_mv = 160.988 
 ```
 
 ## sf_027C_1v80
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3046 | MHz | sf_027C_1v80 | 3.3046 | 3.3046 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 68.423 | deg | sf_027C_1v80 | 68.423 | 68.423 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00050114 | % FS | sf_027C_1v80 | 0.00050114 | 0.00050114 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.74971 | V | sf_027C_1v80 | 0.74971 | 0.74971 | met on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.022777 | % | sf_027C_1v80 | -0.022777 | -0.022777 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | -1.1668 | mV | sf_027C_1v80 | -1.1668 | -1.1668 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | sf_027C_1v80 | 29.986 | 29.986 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 66.648 | deg | sf_027C_1v80 | 66.648 | 66.648 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.391 | deg | sf_027C_1v80 | 66.391 | 66.391 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 1.1668 | mV | sf_027C_1v80 | 1.1668 | 1.1668 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.3953 | % | sf_027C_1v80 | 2.3953 | 2.3953 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.222 | % | sf_027C_1v80 | 20.222 | 20.222 | missed on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 123.26 | mV | sf_027C_1v80 | 123.26 | 123.26 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3758 | MHz | sf_027C_1v80 | 3.3758 | 3.3758 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 67.364 | deg | sf_027C_1v80 | 67.364 | 67.364 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00046201 | % FS | sf_027C_1v80 | 0.00046201 | 0.00046201 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.74971 | V | sf_027C_1v80 | 0.74971 | 0.74971 | met |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.022777 | % | sf_027C_1v80 | -0.022777 | -0.022777 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -1.1418 | mV | sf_027C_1v80 | -1.1418 | -1.1418 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | sf_027C_1v80 | 29.986 | 29.986 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 63.881 | deg | sf_027C_1v80 | 63.881 | 63.881 | met |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 72.232 | deg | sf_027C_1v80 | 72.232 | 72.232 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 1.1418 | mV | sf_027C_1v80 | 1.1418 | 1.1418 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.2825 | % | sf_027C_1v80 | 2.2825 | 2.2825 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.06 | % | sf_027C_1v80 | 20.06 | 20.06 | missed |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 124.27 | mV | sf_027C_1v80 | 124.27 | 124.27 | met |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0187 err_mv = 1.16681 
+swing_mv = 0.0012 err_mv = 1.14178 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = -1.1668 dark_sweep_mv = -1.1668 
+dark_tran_mv = -1.14177 dark_sweep_mv = -1.14177 
 ```
 
 Figures printed by the step testbench:
 
 ```
 dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749707 rf_kohm = 29.9951 gain_err_pct = -0.0227771 
-back_swing_mv = 0 overshoot_rise_pct = 2.39534 overshoot_fall_pct = 20.2223 in_min_v = 0.474677 
+back_swing_mv = 0 overshoot_rise_pct = 2.28249 overshoot_fall_pct = 20.0601 in_min_v = 0.473346 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 3.34947 bw_mhz_at_1000na = 3.34559 bw_mhz_at_1500na = 3.34509 bw_mhz_at_2000na = 
-3.34546 bw_mhz_at_2500na = 3.34631 bw_mhz_at_3000na = 3.34734 bw_mhz_at_3500na = 3.34805 
-bw_mhz_at_4000na = 3.34821 bw_mhz_at_5000na = 3.34617 bw_mhz_at_7500na = 3.3333 bw_mhz_at_10000na = 
-3.32167 bw_mhz_at_15000na = 3.30903 bw_mhz_at_20000na = 3.30772 bw_mhz_at_25000na = 3.30464 bw_mhz 
-= 3.30464 
+bw_mhz_at_0na = 3.41528 bw_mhz_at_1000na = 3.41609 bw_mhz_at_1500na = 3.41969 bw_mhz_at_2000na = 
+3.42549 bw_mhz_at_2500na = 3.43294 bw_mhz_at_3000na = 3.44123 bw_mhz_at_3500na = 3.44923 
+bw_mhz_at_4000na = 3.45559 bw_mhz_at_5000na = 3.45941 bw_mhz_at_7500na = 3.42364 bw_mhz_at_10000na 
+= 3.3954 bw_mhz_at_15000na = 3.37756 bw_mhz_at_20000na = 3.37752 bw_mhz_at_25000na = 3.3758 bw_mhz 
+= 3.3758 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 68.4232 pm_deg_fc_mhz_at_0na = 2.3201 pm_x_deg_at_0na = 66.8945 
-pm_x_deg_fc_mhz_at_0na = 6.64025 pm_o_deg_at_0na = 66.3915 pm_o_deg_fc_mhz_at_0na = 21.4789 
-pm_deg_at_1000na = 68.5448 pm_deg_fc_mhz_at_1000na = 2.32414 pm_x_deg_at_1000na = 66.9068 
-pm_x_deg_fc_mhz_at_1000na = 6.66564 pm_o_deg_at_1000na = 68.2382 pm_o_deg_fc_mhz_at_1000na = 
-21.9975 pm_deg_at_2000na = 68.6899 pm_deg_fc_mhz_at_2000na = 2.33156 pm_x_deg_at_2000na = 66.8649 
-pm_x_deg_fc_mhz_at_2000na = 6.70212 pm_o_deg_at_2000na = 69.8391 pm_o_deg_fc_mhz_at_2000na = 
-22.7251 pm_deg_at_2500na = 68.7715 pm_deg_fc_mhz_at_2500na = 2.33628 pm_x_deg_at_2500na = 66.8291 
-pm_x_deg_fc_mhz_at_2500na = 6.72402 pm_o_deg_at_2500na = 70.5549 pm_o_deg_fc_mhz_at_2500na = 
-23.2228 pm_deg_at_3000na = 68.8582 pm_deg_fc_mhz_at_3000na = 2.3413 pm_x_deg_at_3000na = 66.789 
-pm_x_deg_fc_mhz_at_3000na = 6.74744 pm_o_deg_at_3000na = 71.2756 pm_o_deg_fc_mhz_at_3000na = 
-23.7529 pm_deg_at_3500na = 68.9483 pm_deg_fc_mhz_at_3500na = 2.34628 pm_x_deg_at_3500na = 66.7493 
-pm_x_deg_fc_mhz_at_3500na = 6.77146 pm_o_deg_at_3500na = 72.0021 pm_o_deg_fc_mhz_at_3500na = 
-24.3017 pm_deg_at_4000na = 69.0399 pm_deg_fc_mhz_at_4000na = 2.35091 pm_x_deg_at_4000na = 66.7141 
-pm_x_deg_fc_mhz_at_4000na = 6.79512 pm_o_deg_at_4000na = 72.7296 pm_o_deg_fc_mhz_at_4000na = 
-24.8525 pm_deg_at_6000na = 69.3778 pm_deg_fc_mhz_at_6000na = 2.36304 pm_x_deg_at_6000na = 66.6483 
-pm_x_deg_fc_mhz_at_6000na = 6.87324 pm_o_deg_at_6000na = 74.5641 pm_o_deg_fc_mhz_at_6000na = 
-27.2895 pm_deg_at_12000na = 69.8239 pm_deg_fc_mhz_at_12000na = 2.36709 pm_x_deg_at_12000na = 
-66.7462 pm_x_deg_fc_mhz_at_12000na = 6.95065 pm_o_deg_at_12000na = 75.6413 
-pm_o_deg_fc_mhz_at_12000na = 2.29329 pm_deg_at_25000na = 69.7177 pm_deg_fc_mhz_at_25000na = 2.35542 
-pm_x_deg_at_25000na = 66.9477 pm_x_deg_fc_mhz_at_25000na = 6.90382 pm_o_deg_at_25000na = 76.0064 
-pm_o_deg_fc_mhz_at_25000na = 2.2854 pm_deg = 68.4232 pm_x_deg = 66.6483 pm_o_deg = 66.3915 
+pm_deg_at_0na = 67.3642 pm_deg_fc_mhz_at_0na = 2.30259 pm_x_deg_at_0na = 64.4485 
+pm_x_deg_fc_mhz_at_0na = 6.27089 pm_o_deg_at_0na = 72.2324 pm_o_deg_fc_mhz_at_0na = 20.4533 
+pm_deg_at_1000na = 67.3993 pm_deg_fc_mhz_at_1000na = 2.3059 pm_x_deg_at_1000na = 64.4694 
+pm_x_deg_fc_mhz_at_1000na = 6.27914 pm_o_deg_at_1000na = 74 pm_o_deg_fc_mhz_at_1000na = 20.6859 
+pm_deg_at_2000na = 67.4558 pm_deg_fc_mhz_at_2000na = 2.31551 pm_x_deg_at_2000na = 64.4058 
+pm_x_deg_fc_mhz_at_2000na = 6.30251 pm_o_deg_at_2000na = 75.2728 pm_o_deg_fc_mhz_at_2000na = 2.222 
+pm_deg_at_2500na = 67.4981 pm_deg_fc_mhz_at_2500na = 2.32273 pm_x_deg_at_2500na = 64.3325 
+pm_x_deg_fc_mhz_at_2500na = 6.32088 pm_o_deg_at_2500na = 75.2372 pm_o_deg_fc_mhz_at_2500na = 
+2.22983 pm_deg_at_3000na = 67.553 pm_deg_fc_mhz_at_3000na = 2.33104 pm_x_deg_at_3000na = 64.2355 
+pm_x_deg_fc_mhz_at_3000na = 6.34326 pm_o_deg_at_3000na = 75.1953 pm_o_deg_fc_mhz_at_3000na = 
+2.23883 pm_deg_at_3500na = 67.6218 pm_deg_fc_mhz_at_3500na = 2.33977 pm_x_deg_at_3500na = 64.1331 
+pm_x_deg_fc_mhz_at_3500na = 6.3685 pm_o_deg_at_3500na = 75.1487 pm_o_deg_fc_mhz_at_3500na = 2.24804 
+pm_deg_at_4000na = 67.7047 pm_deg_fc_mhz_at_4000na = 2.34808 pm_x_deg_at_4000na = 64.0372 
+pm_x_deg_fc_mhz_at_4000na = 6.39515 pm_o_deg_at_4000na = 75.1018 pm_o_deg_fc_mhz_at_4000na = 
+2.25704 pm_deg_at_6000na = 68.1243 pm_deg_fc_mhz_at_6000na = 2.36499 pm_x_deg_at_6000na = 63.8814 
+pm_x_deg_fc_mhz_at_6000na = 6.48586 pm_o_deg_at_6000na = 74.9682 pm_o_deg_fc_mhz_at_6000na = 
+2.27892 pm_deg_at_12000na = 68.7033 pm_deg_fc_mhz_at_12000na = 2.35137 pm_x_deg_at_12000na = 
+64.1984 pm_x_deg_fc_mhz_at_12000na = 6.54173 pm_o_deg_at_12000na = 75.0131 
+pm_o_deg_fc_mhz_at_12000na = 2.27487 pm_deg_at_25000na = 68.5253 pm_deg_fc_mhz_at_25000na = 2.33652 
+pm_x_deg_at_25000na = 64.4392 pm_x_deg_fc_mhz_at_25000na = 6.48147 pm_o_deg_at_25000na = 75.5042 
+pm_o_deg_fc_mhz_at_25000na = 2.26309 pm_deg = 67.3642 pm_x_deg = 63.8814 pm_o_deg = 72.2324 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.41257 x_standby_n_ua = 2.41258 buffer_standby_p_ua = 14.4864 buffer_standby_n_ua 
-= 14.4951 buffer_supply_ua = 35.9615 buffer_nbias_headroom_v = 0.469021 npair_ua = 1.84199 
-npair_gm_us = 21.9753 ppair_ua = 75.2209 ppair_gm_us = 643.483 a_g_t = 10.2507 rx_ohm = 2125.81 
-x_pole_mhz = 3.74339 t_pole_mhz = 35.9703 gp_pole_mhz = 32.1444 gn_pole_mhz = 41.5831 
-x_pmos_vsd_min_mv = 123.261 x_nmos_vds_min_mv = 255.413 x_pmos_cascode_vsd_min_mv = 346.213 
-x_nmos_cascode_vds_min_mv = 190.754 
+x_pmos_vsd_min_mv = 124.266 x_nmos_vds_min_mv = 255.039 x_pmos_cascode_vsd_min_mv = 337.653 
+x_nmos_cascode_vds_min_mv = 192.164 
 ```
 
 ## fs_027C_1v80
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.287 | MHz | fs_027C_1v80 | 3.287 | 3.287 | met on the schematic |
-| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 66.296 | deg | fs_027C_1v80 | 66.296 | 66.296 | met on the schematic |
-| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00056913 | % FS | fs_027C_1v80 | 0.00056913 | 0.00056913 | met on the schematic |
-| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.74971 | V | fs_027C_1v80 | 0.74971 | 0.74971 | met on the schematic |
-| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.022564 | % | fs_027C_1v80 | -0.022564 | -0.022564 | met on the schematic |
-| OUT less the reference with no photocurrent | at least -25, at most 25 | 0.43356 | mV | fs_027C_1v80 | 0.43356 | 0.43356 | met on the schematic |
-| least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | fs_027C_1v80 | 29.986 | 29.986 | met on the schematic |
-| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 67.782 | deg | fs_027C_1v80 | 67.782 | 67.782 | met on the schematic |
-| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 66.612 | deg | fs_027C_1v80 | 66.612 | 66.612 | met on the schematic |
-| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 0.43356 | mV | fs_027C_1v80 | 0.43356 | 0.43356 | met on the schematic |
-| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.5595 | % | fs_027C_1v80 | 2.5595 | 2.5595 | met on the schematic |
-| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 20.206 | % | fs_027C_1v80 | 20.206 | 20.206 | missed on the schematic |
-| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 125.59 | mV | fs_027C_1v80 | 125.59 | 125.59 | met on the schematic |
+| closed-loop -3 dB bandwidth of OUT over the photocurrent, 20 pF detector | at least 2 | 3.3653 | MHz | fs_027C_1v80 | 3.3653 | 3.3653 | met |
+| phase margin of the transimpedance loop at FB, other loops closed, lower of dark and 25 uA | at least 55 | 64.777 | deg | fs_027C_1v80 | 64.777 | 64.777 | met |
+| largest deviation from the best-fit line over 0 to 25 uA, in percent of 0.75 V | at most 0.5 | 0.00060214 | % FS | fs_027C_1v80 | 0.00060214 | 0.00060214 | met |
+| OUT step for a 0 to 25 uA photocurrent step with 10 ns edges | at least 0.735, at most 0.765 | 0.7497 | V | fs_027C_1v80 | 0.7497 | 0.7497 | met |
+| full-scale step against 25 uA times the feedback resistor's own value at that corner | at least -2, at most 2 | -0.023137 | % | fs_027C_1v80 | -0.023137 | -0.023137 | met |
+| OUT less the reference with no photocurrent | at least -25, at most 25 | -1.1301 | mV | fs_027C_1v80 | -1.1301 | -1.1301 | met |
+| least incremental transimpedance over 0 to 25 uA | at least 0 | 29.986 | kOhm | fs_027C_1v80 | 29.986 | 29.986 | met |
+| phase margin of the follower loop at XS with the 20 pF detector, other loops closed, lower of dark and 25 uA | at least 55 | 64.35 | deg | fs_027C_1v80 | 64.35 | 64.35 | met |
+| phase margin of the buffer loop at OS with its load, other loops closed, lower of dark and 25 uA | at least 55 | 71.296 | deg | fs_027C_1v80 | 71.296 | 71.296 | met |
+| distance of OUT from the reference at the end of a supply ramp from zero, dark | at most 25 | 1.1301 | mV | fs_027C_1v80 | 1.1301 | 1.1301 | met |
+| overshoot of OUT on the 0 to 25 uA edge of 10 ns, in percent of the step | at most 20 | 2.3181 | % | fs_027C_1v80 | 2.3181 | 2.3181 | met |
+| overshoot of OUT on the 25 to 0 uA edge of 10 ns, in percent of the step | at most 20 | 17.991 | % | fs_027C_1v80 | 17.991 | 17.991 | met |
+| lowest source-drain voltage of the PMOS X device and its Z replica from dark to 25 uA | at least 100 | 123.98 | mV | fs_027C_1v80 | 123.98 | 123.98 | met |
 
 Figures printed by the startup testbench:
 
 ```
-swing_mv = 0.0019 err_mv = 0.433556 
+swing_mv = 0.0015 err_mv = 1.13012 
 ```
 
 Figures printed by the dc testbench:
 
 ```
-dark_tran_mv = 0.433555 dark_sweep_mv = 0.433555 
+dark_tran_mv = -1.13011 dark_sweep_mv = -1.13011 
 ```
 
 Figures printed by the step testbench:
 
 ```
-dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749708 rf_kohm = 29.9951 gain_err_pct = -0.0225637 
-back_swing_mv = 0 overshoot_rise_pct = 2.55953 overshoot_fall_pct = 20.2059 in_min_v = 0.475462 
+dark_swing_mv = 0 full_swing_mv = 0 fs_v = 0.749704 rf_kohm = 29.9951 gain_err_pct = -0.0231371 
+back_swing_mv = 0 overshoot_rise_pct = 2.31811 overshoot_fall_pct = 17.9907 in_min_v = 0.473101 
 ```
 
 Figures printed by the ac testbench:
 
 ```
-bw_mhz_at_0na = 3.36137 bw_mhz_at_1000na = 3.34728 bw_mhz_at_1500na = 3.34294 bw_mhz_at_2000na = 
-3.34016 bw_mhz_at_2500na = 3.33885 bw_mhz_at_3000na = 3.33883 bw_mhz_at_3500na = 3.3397 
-bw_mhz_at_4000na = 3.34115 bw_mhz_at_5000na = 3.3437 bw_mhz_at_7500na = 3.33506 bw_mhz_at_10000na = 
-3.31563 bw_mhz_at_15000na = 3.29417 bw_mhz_at_20000na = 3.28796 bw_mhz_at_25000na = 3.28704 bw_mhz 
-= 3.28704 
+bw_mhz_at_0na = 3.44824 bw_mhz_at_1000na = 3.4257 bw_mhz_at_1500na = 3.41755 bw_mhz_at_2000na = 
+3.41212 bw_mhz_at_2500na = 3.40979 bw_mhz_at_3000na = 3.41065 bw_mhz_at_3500na = 3.41478 
+bw_mhz_at_4000na = 3.42171 bw_mhz_at_5000na = 3.4407 bw_mhz_at_7500na = 3.45687 bw_mhz_at_10000na = 
+3.41016 bw_mhz_at_15000na = 3.3746 bw_mhz_at_20000na = 3.36532 bw_mhz_at_25000na = 3.36839 bw_mhz = 
+3.36532 
 ```
 
 Figures printed by the loop testbench:
 
 ```
-pm_deg_at_0na = 66.2957 pm_deg_fc_mhz_at_0na = 2.24617 pm_x_deg_at_0na = 68.002 
-pm_x_deg_fc_mhz_at_0na = 5.88363 pm_o_deg_at_0na = 66.6122 pm_o_deg_fc_mhz_at_0na = 17.7143 
-pm_deg_at_1000na = 66.758 pm_deg_fc_mhz_at_1000na = 2.25834 pm_x_deg_at_1000na = 67.9823 
-pm_x_deg_fc_mhz_at_1000na = 5.97472 pm_o_deg_at_1000na = 67.4136 pm_o_deg_fc_mhz_at_1000na = 
-18.9825 pm_deg_at_2000na = 67.0669 pm_deg_fc_mhz_at_2000na = 2.26815 pm_x_deg_at_2000na = 67.9662 
-pm_x_deg_fc_mhz_at_2000na = 6.03817 pm_o_deg_at_2000na = 68.4782 pm_o_deg_fc_mhz_at_2000na = 
-19.9278 pm_deg_at_2500na = 67.191 pm_deg_fc_mhz_at_2500na = 2.27316 pm_x_deg_at_2500na = 67.9502 
-pm_x_deg_fc_mhz_at_2500na = 6.06552 pm_o_deg_at_2500na = 69.0105 pm_o_deg_fc_mhz_at_2500na = 
-20.4299 pm_deg_at_3000na = 67.3042 pm_deg_fc_mhz_at_3000na = 2.2785 pm_x_deg_at_3000na = 67.9278 
-pm_x_deg_fc_mhz_at_3000na = 6.09183 pm_o_deg_at_3000na = 69.5649 pm_o_deg_fc_mhz_at_3000na = 
-20.9131 pm_deg_at_3500na = 67.4112 pm_deg_fc_mhz_at_3500na = 2.28417 pm_x_deg_at_3500na = 67.9 
-pm_x_deg_fc_mhz_at_3500na = 6.11784 pm_o_deg_at_3500na = 70.1365 pm_o_deg_fc_mhz_at_3500na = 
-21.3838 pm_deg_at_4000na = 67.5156 pm_deg_fc_mhz_at_4000na = 2.29006 pm_x_deg_at_4000na = 67.8692 
-pm_x_deg_fc_mhz_at_4000na = 6.14389 pm_o_deg_at_4000na = 70.7212 pm_o_deg_fc_mhz_at_4000na = 
-21.8494 pm_deg_at_6000na = 67.9329 pm_deg_fc_mhz_at_6000na = 2.31117 pm_x_deg_at_6000na = 67.7817 
-pm_x_deg_fc_mhz_at_6000na = 6.24361 pm_o_deg_at_6000na = 72.7217 pm_o_deg_fc_mhz_at_6000na = 
-24.0675 pm_deg_at_12000na = 68.7156 pm_deg_fc_mhz_at_12000na = 2.32174 pm_x_deg_at_12000na = 67.916 
-pm_x_deg_fc_mhz_at_12000na = 6.37699 pm_o_deg_at_12000na = 74.6527 pm_o_deg_fc_mhz_at_12000na = 
-2.24884 pm_deg_at_25000na = 68.6991 pm_deg_fc_mhz_at_25000na = 2.31022 pm_x_deg_at_25000na = 
-68.1467 pm_x_deg_fc_mhz_at_25000na = 6.34551 pm_o_deg_at_25000na = 75.0486 
-pm_o_deg_fc_mhz_at_25000na = 2.24186 pm_deg = 66.2957 pm_x_deg = 67.7817 pm_o_deg = 66.6122 
+pm_deg_at_0na = 64.7774 pm_deg_fc_mhz_at_0na = 2.21342 pm_x_deg_at_0na = 65.472 
+pm_x_deg_fc_mhz_at_0na = 5.6875 pm_o_deg_at_0na = 71.2957 pm_o_deg_fc_mhz_at_0na = 14.5477 
+pm_deg_at_1000na = 65.6533 pm_deg_fc_mhz_at_1000na = 2.23707 pm_x_deg_at_1000na = 65.2174 
+pm_x_deg_fc_mhz_at_1000na = 5.85383 pm_o_deg_at_1000na = 71.4871 pm_o_deg_fc_mhz_at_1000na = 
+16.0781 pm_deg_at_2000na = 66.22 pm_deg_fc_mhz_at_2000na = 2.25413 pm_x_deg_at_2000na = 65.0762 
+pm_x_deg_fc_mhz_at_2000na = 5.96558 pm_o_deg_at_2000na = 72.5378 pm_o_deg_fc_mhz_at_2000na = 17.338 
+pm_deg_at_2500na = 66.4254 pm_deg_fc_mhz_at_2500na = 2.26212 pm_x_deg_at_2500na = 65.0122 
+pm_x_deg_fc_mhz_at_2500na = 6.00931 pm_o_deg_at_2500na = 73.1465 pm_o_deg_fc_mhz_at_2500na = 
+17.8549 pm_deg_at_3000na = 66.5937 pm_deg_fc_mhz_at_3000na = 2.27057 pm_x_deg_at_3000na = 64.9408 
+pm_x_deg_fc_mhz_at_3000na = 6.04845 pm_o_deg_at_3000na = 73.8143 pm_o_deg_fc_mhz_at_3000na = 
+18.4014 pm_deg_at_3500na = 66.7342 pm_deg_fc_mhz_at_3500na = 2.27985 pm_x_deg_at_3500na = 64.857 
+pm_x_deg_fc_mhz_at_3500na = 6.08506 pm_o_deg_at_3500na = 74.4864 pm_o_deg_fc_mhz_at_3500na = 
+18.8966 pm_deg_at_4000na = 66.8553 pm_deg_fc_mhz_at_4000na = 2.29013 pm_x_deg_at_4000na = 64.76 
+pm_x_deg_fc_mhz_at_4000na = 6.12059 pm_o_deg_at_4000na = 75.1538 pm_o_deg_fc_mhz_at_4000na = 
+19.3572 pm_deg_at_6000na = 67.2867 pm_deg_fc_mhz_at_6000na = 2.33396 pm_x_deg_at_6000na = 64.3496 
+pm_x_deg_fc_mhz_at_6000na = 6.25935 pm_o_deg_at_6000na = 74.9621 pm_o_deg_fc_mhz_at_6000na = 
+2.24212 pm_deg_at_12000na = 68.3505 pm_deg_fc_mhz_at_12000na = 2.33925 pm_x_deg_at_12000na = 
+64.4953 pm_x_deg_fc_mhz_at_12000na = 6.41862 pm_o_deg_at_12000na = 74.8233 
+pm_o_deg_fc_mhz_at_12000na = 2.26145 pm_deg_at_25000na = 68.3267 pm_deg_fc_mhz_at_25000na = 2.32577 
+pm_x_deg_at_25000na = 64.755 pm_x_deg_fc_mhz_at_25000na = 6.38181 pm_o_deg_at_25000na = 75.3004 
+pm_o_deg_fc_mhz_at_25000na = 2.25265 pm_deg = 64.7774 pm_x_deg = 64.3496 pm_o_deg = 71.2957 
 ```
 
-Figures printed by the review testbench:
+Figures printed by the headroom testbench:
 
 ```
-x_standby_p_ua = 2.45367 x_standby_n_ua = 2.45368 buffer_standby_p_ua = 14.2652 buffer_standby_n_ua 
-= 14.1936 buffer_supply_ua = 35.3914 buffer_nbias_headroom_v = 0.318787 npair_ua = 0.711894 
-npair_gm_us = 8.79029 ppair_ua = 72.3435 ppair_gm_us = 622.652 a_g_t = 9.63343 rx_ohm = 2252.2 
-x_pole_mhz = 3.53331 t_pole_mhz = 35.26 gp_pole_mhz = 31.3336 gn_pole_mhz = 41.4723 
-x_pmos_vsd_min_mv = 125.591 x_nmos_vds_min_mv = 261.707 x_pmos_cascode_vsd_min_mv = 339.435 
-x_nmos_cascode_vds_min_mv = 185.314 
+x_pmos_vsd_min_mv = 123.984 x_nmos_vds_min_mv = 262.672 x_pmos_cascode_vsd_min_mv = 336.19 
+x_nmos_cascode_vds_min_mv = 183.335 
 ```
 

@@ -144,7 +144,7 @@ Before the repairs the same pattern held for Rz (8, 12 and 18 kOhm), the followe
 
 ## Where the supply current goes
 
-The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80`) runs a copy of the amplifier with each block on its own supply ammeter and prints the branch currents below, on the schematic at tt. The amplifier's own current is what the supply gives less the metered copy, and its rest_ua figure, the difference of the two, reads zero.
+The power testbench (`signoff sim signoff/skipt.toml power --schematic --corner tt_027C_1v80`, as `make review` runs it) runs a copy of the amplifier with each block on its own supply ammeter and prints the branch currents below, on the schematic at tt. The amplifier's own current is what the supply gives less the metered copy, and its rest_ua figure, the difference of the two, reads zero.
 
 | block | current (uA) | where it goes |
 |---|---|---|
@@ -153,10 +153,10 @@ The power testbench (`signoff sim signoff/skipt.toml power --corner tt_027C_1v80
 | follower | 85.8 | P pair tail 73.8, T source 9.4, VCF stack and the N pair's XS side 2.6 |
 | X stage | 48.2 | T0 chain 21.9, GP follower 8.1, GN follower 11.1, PMOS X device 2.4, class-AB copy, VBN line and GN pull-up 4.7 |
 | Z mirrors | 2.4 | PMOS replica |
-| buffer | 35.7 | output standby 14.4, input tails, steering, followers and their bias 21.3 |
-| total | 185.1 | 14.9 uA under the specification's 200 uA, equal to the idd row |
+| buffer | 46.5 | output standby 14.4, input tails, steering, followers and their bias 32.1 |
+| total | 196.0 | 4.0 uA under the specification's 200 uA, equal to the idd row on the schematic |
 
-The P pair tail is the follower's speed, and the T0 chain is most of the load at T (see T0 chain current), so neither can be cut without losing follower margin. The current recovered so far came from the GN sink, which sank twice its intended current, the VCP diode, which is gone, and the buffer, whose standby is now set across a resistor (19.0 uA before, 14.4 uA now).
+The P pair tail is the follower's speed, and the T0 chain is most of the load at T (see T0 chain current), so neither can be cut without losing follower margin. The current recovered so far came from the GN sink, which sank twice its intended current, the VCP diode, which is gone, and the buffer, whose standby is now set across a resistor (19.0 uA before, 14.4 uA now). The buffer's input tail was later doubled to hold its margin under mismatch on the extracted core (see Buffer margin under mismatch on the extracted core), which added 11 uA, and the extracted core reads 197.7 uA in the idd row of `signoff run signoff/skipt.toml`.
 
 ## Drawing the core
 
@@ -166,4 +166,38 @@ The core is drawn by layout/skipt_core.py, one function a block in rows, with th
 - A long resistor split into series pieces gained the resistance of every extra contact head (XR14 read 46 % high). Each resistor is now one device, folded where it is long, with the leg lengths set so that the extraction reads its exact l.
 - The extraction gave all of the VDD tap diffusion inside one deep n-well island to a dummy there, which put a 145 um2 junction on pgate. Dummies inside the islands are now tied only to the body, and no dummy shares a column with a signal net.
 
-The first drawing had 2190 fF of wiring and lost 6 to 15 degrees of buffer margin. Moving every signal net off the long channel cut it to 1657 fF and, for example, sum from 15.9 to 6.7 fF and T from 38.7 to 17.9 fF. In a development run of the loop testbench on the extracted core (a scratch configuration with skipt_core as the leaf and without the estimated wire loads), with the buffer still drawn from its earlier schematic and 1657 fF of wiring, the margins read 67.5, 63.5 and 57.1 degrees (transimpedance, follower, buffer) at tt, 71.4, 69.6 and 53.3 at ss_n20C_1v62 and 61.1, 54.9 and 59.5 at ff_085C_1v98. With every wiring capacitor taken out of that netlist the tt figures return to the schematic's, so the loss is wiring. The buffer loop loses about 0.7 degrees per fF on sum, and the follower loop 0.01 to 0.03 degrees per fF on each of many X-stage and follower nets. After the buffer was redrawn to its resistor-set standby, with its summing node kept at 6.8 fF, the same development run read 67.5, 63.8 and 60.3 degrees at tt, 72.1, 69.6 and 56.3 at ss_n20C_1v62 and 60.4, 55.2 and 63.4 at ff_085C_1v98, against 68.1, 67.3 and 65.1, 72.4, 73.5 and 62.3, and 61.5, 58.9 and 67.3 on the schematic with the same decks. Every margin is met on the extracted core at these three corners, but the buffer at ss_n20C_1v62 and the follower at ff_085C_1v98 keep only 1.3 and 0.2 degrees.
+The first drawing had 2190 fF of wiring and lost 6 to 15 degrees of buffer margin. Moving every signal net off the long channel cut it to 1657 fF and, for example, sum from 15.9 to 6.7 fF and T from 38.7 to 17.9 fF. With every wiring capacitor taken out of the extracted netlist, the loop testbench at tt returns to the schematic's margins, so the loss is wiring. The buffer loop loses about 0.7 degrees per fF on sum, and the follower loop 0.01 to 0.03 degrees per fF on each of many X-stage and follower nets.
+
+Every row of signoff/skipt.toml is now judged on the extracted core (capacitance only), so the estimated wire loads of the schematic were removed. The table compares the extracted core in `signoff run signoff/skipt.toml` with the schematic in `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same five corners, both with the buffer of the next section.
+
+| corner | pm, schematic and extracted (deg) | pm_follower (deg) | pm_buffer (deg) | bw (MHz) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 67.8, 67.2 | 67.4, 64.0 | 73.3, 71.5 | 3.34, 3.37 |
+| ss_n20C_1v62 | 72.1, 71.9 | 73.9, 70.3 | 72.2, 69.7 | 2.55, 2.55 |
+| ss_085C_1v62 | 68.5, 68.1 | 68.3, 64.9 | 74.9, 71.9 | 2.46, 2.46 |
+| ff_n20C_1v98 | 66.6, 65.7 | 64.8, 61.4 | 72.5, 71.4 | 4.50, 4.56 |
+| ff_085C_1v98 | 60.2, 59.2 | 58.9, 55.3 | 71.0, 69.7 | 4.68, 4.81 |
+
+The transimpedance loop loses 0.2 to 1.0 degrees to the wiring, the follower loop 3.4 to 3.7 degrees and the buffer loop 1.1 to 3.1 degrees, and the bandwidth moves by less than 3 %. Every locked row that is built is met on the extracted core at every corner, but the follower loop keeps only 0.3 degrees at ff_085C_1v98. With the earlier buffer the buffer loop had lost 3.9 to 6.0 degrees, and the mismatch rows lost more than the nominal corners. In the first signoff run on the extracted core the worst of 30 samples read 56.1 degrees for the transimpedance loop at ff_085C_1v98 (met), 49.9 degrees for the follower loop there and 44.8 degrees for the buffer loop at ss_n20C_1v62, where the last schematic run had 55.2 degrees.
+
+## Buffer margin under mismatch on the extracted core
+
+On the extracted core the buffer margin at dark fell to 44.8 degrees in the worst of 30 samples at ss_n20C_1v62 (16 of 60 samples at tt and ss_n20C_1v62 under 55 degrees), and the margin fell with the buffer crossover, from 60 degrees near 18 MHz to 45 degrees near 31 MHz. A probe testbench on the schematic (operating point and buffer loop at 0 nA, 30 samples at ss_n20C_1v62) showed that the margin follows the ratio of the output current to the drive-copy current (correlation -0.89) more closely than the crossover (-0.76) or the input pair's transconductance (-0.37). That ratio read 25 to 46 (sigma 14 %) about a nominal 35. Most of its spread is the offset between the pgatecopy and pgate followers (sigma 5.9 mV, 11 % of the output current), and the rest comes from the drive-copy units. The drive copy carried only 0.35 uA, and its transconductance sets both the gain from sum to OUT and the pole at sum. A low copy current raises the crossover and lowers that pole at once, so the margin moved by about 22 degrees per unit of log ratio.
+
+The drive copy now carries twice the current (four series pairs of output units), and the input tail is doubled to 22 units, so the crossover stays near 23 MHz at ss_n20C_1v62 while the sum pole moves twice as far above it. The crossover still spreads (16.7 to 30.5 MHz), but the margin moves by about 9 degrees per unit of log ratio. The cost is 11 uA of supply current, because the steered N tail copies the P tail. The redrawn buffer brings the core's wiring to 1781 fF, and DRC and LVS pass in `signoff run signoff/skipt_core.toml`.
+
+Development runs on the schematic (probe testbench, ss_n20C_1v62, buffer margin at dark):
+
+| attempt | nominal (deg) | worst of 30 (deg) | sigma (deg) |
+|---|---|---|---|
+| as drawn | 62.4 | 55.0 | 3.5 |
+| drive copy and class-AB copy on pgate, copy followers removed | 64.0 | 56.7 | 2.7 |
+| drive copy on pgate, class-AB copy on pgatecopy | 64.5 | 54.8 | 3.2 |
+| as the second, drive copy of 3 by 3 units | 65.7 | 3.5 | 24.8 |
+| as the second, drive copy of 4 by 4 units | 29.9 | not run | |
+| drive copy of three series pairs, 16 tail units | 68.6 | 64.9 | 2.1 |
+| drive copy of four series pairs, 22 tail units (kept) | 72.3 | 67.2 | 1.9 |
+
+Moving the drive copy onto pgate removed the follower offset, but the copy then closed a local loop through the pgate pole, which rang near 50 MHz once the copy had 9 or 16 units. The three-pair variant would cost about half the current, but it was not run on the extracted core.
+
+In `signoff run signoff/skipt.toml` on the extracted core the buffer margin now reads 64.0 degrees in the worst of 30 samples at ss_n20C_1v62 and 68.6 degrees at tt, against 44.8 and 51.4 before. The transimpedance margin reads 55.3 degrees in the worst sample at ff_085C_1v98 (56.1 before), the follower margin there is unchanged at 49.8 degrees, and idd reads 197.7 uA at tt against 186.7 before.
