@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings layout clean
+.PHONY: venv test sim table review crossings offset200 layout clean
 
 venv: build/venv/installed
 
@@ -95,6 +95,16 @@ crossings: venv
 	done; \
 	cp build/crossings.md doc/crossings.md; \
 	echo "crossings: wrote doc/crossings.md"; \
+	exit $$status
+
+# Run the offset testbench over 200 fixed-seed samples at the typical corner, outside CI
+offset200: venv layout
+	@echo "offset200: 200 samples of the offset testbench at $(TYPICAL)"
+	@status=0; \
+	signoff sim $(CONFIG) offset --corner $(TYPICAL) --samples 200 -j 6 --out build/offset200 > build/offset200.log 2>&1 || status=$$?; \
+	if [ -f build/offset200/spec/table.md ]; then grep -E '^\| (Row|untrimmed)' build/offset200/spec/table.md; \
+	else echo "offset200: the run left no table, see build/offset200.log"; status=1; fi; \
+	$(PYTHON) -m measure.spread build/offset200/spec/offset --figure out_mv || status=1; \
 	exit $$status
 
 clean:

@@ -16,6 +16,7 @@ The deck writes the table with `wrdata` after `set wr_singlescale` and `set wr_v
 | linefit | photocurrent (A) | `--output v(out)`, `--reference v(ref)` | `--fit-range 0 25e-6` (A), `--full-scale 0.75` (V) | inl_pct, dark_mv, min_slope_kohm |
 | noise | frequency (Hz) | `--column inoise_spectrum` (A/sqrt(Hz)) | `--band 10 100e3` (Hz) | in_rms_na |
 | settle | time (s) | `--column v(out)` | `--edge` (s, required), `--window 0.1`, `--tolerance 1e-3`, `--min-step 0.01` (V) | t_us |
+| spread | none, it reads the run logs of a bench's mismatch samples | `--figure` (required) | | FIGURE_samples, _mean, _sigma, _lowest, _highest, _mean_less_3sigma, _mean_plus_3sigma |
 
 thd analyses the last `--periods` whole periods of the record. It resamples them onto an even grid with a cubic Hermite interpolant and takes harmonics 2 to `--harmonics` against the fundamental. The record must span those periods with at least 2 x harmonics + 2 points a period.
 
@@ -24,6 +25,8 @@ linefit fits the least-squares line to OUT less the reference over the fit range
 noise integrates the square of the density over the band, treating each segment as a power law (a straight line in log-log). Flat and 1/f stretches are therefore exact on any point spacing.
 
 settle takes the final value as the time average over the last `--window` share of the record and the initial value as the sample at or just before the edge. t_us runs from the edge to the last moment at which the signal lies outside `--tolerance` times the step around the final value. The run fails if the signal is still outside within the averaging window or the step is below `--min-step`.
+
+spread reads FOLDER/CORNER_sample_N/run.log for every sample that `signoff sim --samples N` left, takes the one line `FIGURE = value` from each, and gives the sample sigma (n - 1). `make offset200` runs it on the 200-sample offset run. A log that prints the figure more or less than once, or not as a number, fails the run.
 
 ## Tests
 
