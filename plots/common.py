@@ -93,7 +93,10 @@ def value_at(x: np.ndarray, y: np.ndarray, where: float) -> float:
 
 
 def response_figures(frequency: np.ndarray, gain_db: np.ndarray, passband_hz: float = 10e3) -> dict:
-    """Passband, -3 dB bandwidth and peaking of a closed-loop response in dB."""
+    """Passband, -3 dB bandwidth, peaking and the peak's frequency of a closed-loop response in dB.
+
+    The peak is searched over the whole record, so a resonance above the -3 dB point counts too.
+    """
     log_frequency = np.log10(frequency)
     passband = value_at(log_frequency, gain_db, np.log10(passband_hz))
 
@@ -107,10 +110,12 @@ def response_figures(frequency: np.ndarray, gain_db: np.ndarray, passband_hz: fl
     fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
     corner_hz = 10 ** (log_frequency[index - 1] + fraction * (log_frequency[index] - log_frequency[index - 1]))
 
+    peak = int(np.argmax(gain_db))
     return {
         "passband_db": passband,
         "bandwidth_hz": float(corner_hz),
-        "peaking_db": float(max(np.max(gain_db) - passband, 0.0)),
+        "peaking_db": float(max(gain_db[peak] - passband, 0.0)),
+        "peak_hz": float(frequency[peak]),
     }
 
 
