@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings layout clean
+.PHONY: venv test sim table review crossings layout plots clean
 
 venv: build/venv/installed
 
@@ -95,6 +95,17 @@ crossings: venv
 	done; \
 	cp build/crossings.md doc/crossings.md; \
 	echo "crossings: wrote doc/crossings.md"; \
+	exit $$status
+
+# Draw the datasheet plots from the extracted core, each script running its own testbench
+PLOTS := transfer response capacitance noise spectrum step
+
+plots: venv layout
+	@status=0; \
+	for plot in $(PLOTS); do \
+	  echo "plots: $$plot"; \
+	  $(PYTHON) plots/$$plot.py || { echo "plots: $$plot failed"; status=1; }; \
+	done; \
 	exit $$status
 
 clean:

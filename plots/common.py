@@ -47,9 +47,14 @@ def progress(plot: str, message: str) -> None:
     print(f"{plot}: {message}", flush=True)
 
 
+FIGURES: list[str] = []
+
+
 def figure(plot: str, name: str, value: float, unit: str, corner: str) -> None:
-    """Print one key figure with the corner that made it."""
-    progress(plot, f"{name} = {value:.4g} {unit} at {corner}")
+    """Print one key figure with the corner that made it, and keep it for the run's figure list."""
+    line = f"{name} = {value:.4g} {unit} at {corner}"
+    FIGURES.append(line)
+    progress(plot, line)
 
 
 def simulate(plot: str, bench: str, corners: list[str]) -> dict[str, Path]:
@@ -139,6 +144,11 @@ def save(plot: str, fig, caption: str) -> Path:
     if size > IMAGE_LIMIT_BYTES:
         raise PlotError(f"{path.relative_to(ROOT)} is {size} bytes, over the {IMAGE_LIMIT_BYTES} byte limit")
     progress(plot, f"wrote {path.relative_to(ROOT)}, {image.width} by {image.height} pixels, {size} bytes")
+
+    # Keep the key figures beside the runs that made them
+    figures = ROOT / "build" / "plots" / plot / "figures.txt"
+    figures.write_text("".join(f"{line}\n" for line in FIGURES))
+    progress(plot, f"wrote {len(FIGURES)} key figures to {figures.relative_to(ROOT)}")
     return path
 
 
