@@ -35,6 +35,7 @@ IMAGE_SIZE_IN = (8.0, 5.0)
 IMAGE_DPI = 100
 IMAGE_LIMIT_BYTES = 80_000
 CAPTION_SPACE = 0.09
+FIGURES: list[str] = []
 
 plt.rcParams.update({"font.size": 10, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 8})
 
@@ -45,9 +46,6 @@ class PlotError(Exception):
 
 def progress(plot: str, message: str) -> None:
     print(f"{plot}: {message}", flush=True)
-
-
-FIGURES: list[str] = []
 
 
 def figure(plot: str, name: str, value: float, unit: str, corner: str) -> None:
