@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings offset200 layout clean
+.PHONY: venv test sim table review crossings offset200 layout plots clean
 
 venv: build/venv/installed
 
@@ -105,6 +105,17 @@ offset200: venv layout
 	if [ -f build/offset200/spec/table.md ]; then grep -E '^\| (Row|untrimmed)' build/offset200/spec/table.md; \
 	else echo "offset200: the run left no table, see build/offset200.log"; status=1; fi; \
 	$(PYTHON) -m measure.spread build/offset200/spec/offset --figure out_mv || status=1; \
+	exit $$status
+
+# Draw the datasheet plots from the extracted core, each script running its own testbench
+PLOTS := transfer response capacitance noise spectrum step
+
+plots: venv layout
+	@status=0; \
+	for plot in $(PLOTS); do \
+	  echo "plots: $$plot"; \
+	  $(PYTHON) plots/$$plot.py || { echo "plots: $$plot failed"; status=1; }; \
+	done; \
 	exit $$status
 
 clean:
