@@ -1,0 +1,1 @@
+"""SKIPT behavioural model."""
