@@ -11,7 +11,7 @@ TYPICAL := tt_027C_1v80
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings layout clean
+.PHONY: venv test sim table review crossings layout ppg clean
 
 venv: build/venv/installed
 
@@ -68,6 +68,15 @@ table: venv
 	echo; \
 	if [ -f $(TABLE_OUT)/spec/table.md ]; then cat $(TABLE_OUT)/spec/table.md; fi; \
 	exit $$status
+
+# Fit the model at the typical corner on the extracted core, then run a PPG record through it
+PPG_OUT := build/ppg
+
+ppg: venv layout
+	@echo "ppg: model bench at $(TYPICAL)"
+	signoff sim $(CONFIG) model --corner $(TYPICAL) --samples 0 --out $(PPG_OUT)
+	@echo "ppg: 60 s record at 100 samples a second"
+	$(PYTHON) -m model.ppg $(PPG_OUT)/spec/model/$(TYPICAL)/model_parameters.json
 
 # Run each block's shortest testbenches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml
