@@ -218,19 +218,21 @@ def main() -> int:
                   "photocurrent": f"{PHOTOCURRENT_A:.6g}", "inductance": f"{BREAK_INDUCTANCE_H:.6g}",
                   "capacitance": f"{BREAK_CAPACITANCE_F:.6g}"}
 
-        # Simulate the transistors, one deck after the other
+        # Simulate the closed amplifier and take Rf from it
         run_deck("closed", folder, fields)
-        run_deck("open", folder, fields)
         dc_wave = read_table(folder / "closed_dc.txt", ["v(out)", "v(in)", "v(refsrc)", "vrf#branch"])
         noise_wave = read_table(folder / "closed_noise.txt", ["inoise_spectrum"])
         closed_wave = read_table(folder / "closed_ac.txt", ["out_re", "out_im"])
-        columns = [f"{net}_{part}" for net in ["in", "z", "out", "fb", "ground"] for part in ["re", "im"]]
-        open_wave = read_table(folder / "open_ac.txt", columns)
-
-        # Fit the parameters
         fitted = {"cd_f": fixture["cdet"], "rsh_ohm": fixture["rdet"], "cload_f": fixture["cload"],
                   "rload_ohm": fixture["rload"], "photocurrent_a": PHOTOCURRENT_A}
         fitted.update(fit_static(dc_wave))
+
+        # Simulate the opened loop with a copy of that Rf on OUT
+        run_deck("open", folder, fields | {"rf": f"{fitted['rf_ohm']:.6g}"})
+        columns = [f"{net}_{part}" for net in ["in", "z", "out", "fb", "ground"] for part in ["re", "im"]]
+        open_wave = read_table(folder / "open_ac.txt", columns)
+
+        # Fit the small-signal parameters
         loop_fit, fit_errors = fit_loop(*measure_parts(open_wave, fixture))
         fitted.update(loop_fit)
         noise_fit, noise_simulated = fit_noise(noise_wave)

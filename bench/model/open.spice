@@ -13,6 +13,11 @@ Lbreak out fb ${inductance}
 Cground fb ground ${capacitance}
 Vground ground 0 dc 0
 Idet in 0 dc ${photocurrent}
+
+* Copy of Rf's load on OUT, for AC only
+* In the closed amplifier OUT also drives Rf into the low impedance at IN, which here goes to FB.
+Rcopy out copy ${rf}
+Ccopy copy refsrc ${capacitance}
 Iinject 0 in dc 0 ac 1
 
 .control
