@@ -8,6 +8,8 @@ CONFIG := signoff/skipt.toml
 BENCH ?= dc
 CORNER ?= tt_027C_1v80
 TYPICAL := tt_027C_1v80
+comma := ,
+space := $(subst ,, )
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
@@ -69,14 +71,19 @@ table: venv
 	if [ -f $(TABLE_OUT)/spec/table.md ]; then cat $(TABLE_OUT)/spec/table.md; fi; \
 	exit $$status
 
-# Fit the model at the typical corner on the extracted core, then run a PPG record through it
+# Fit the model at every corner on the extracted core, then run a PPG record through each fit
 PPG_OUT := build/ppg
+CORNERS := tt_027C_1v80 ss_n20C_1v62 ss_085C_1v62 ff_n20C_1v98 ff_085C_1v98
 
 ppg: venv layout
-	@echo "ppg: model bench at $(TYPICAL)"
-	signoff sim $(CONFIG) model --corner $(TYPICAL) --samples 0 --out $(PPG_OUT)
-	@echo "ppg: 60 s record at 100 samples a second"
-	$(PYTHON) -m model.ppg $(PPG_OUT)/spec/model/$(TYPICAL)/model_parameters.json
+	@echo "ppg: model bench at $(CORNERS)"
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 5 --out $(PPG_OUT)
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  echo "ppg: 60 s record at 100 samples a second, $$corner"; \
+	  $(PYTHON) -m model.ppg $(PPG_OUT)/spec/model/$$corner/model_parameters.json || status=1; \
+	done; \
+	exit $$status
 
 # Run each block's shortest testbenches at the crossings of the ranges, outside CI
 CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml

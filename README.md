@@ -43,27 +43,27 @@ Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 r
 
 ## Results
 
-Every row is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. Every built row of the specification's table is met on the extracted core. The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
+Every row is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core. The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
 
-| row | limit | schematic, worst | extracted, worst | extracted, range |
-|---|---|---|---|---|
-| closed-loop bandwidth (bw) | at least 2 MHz | 2.46 MHz, ss_085C_1v62 | 2.46 MHz, ss_085C_1v62 | 2.46 to 4.80 MHz |
-| transimpedance loop margin (pm) | at least 55 deg | 60.2 deg, ff_085C_1v98 | 59.2 deg, ff_085C_1v98 | 59.2 to 71.9 deg |
-| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg, ff_085C_1v98 | 55.3 deg, ff_085C_1v98 | 55.3 to 70.3 deg |
-| buffer loop margin (pm_buffer) | at least 55 deg | 71.0 deg, ff_085C_1v98 | 69.7 deg, ss_n20C_1v62 | 69.7 to 71.9 deg |
-| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | -86.5 to -77.4 dBc |
-| deviation from best-fit line (inl) | at most 0.5 % FS | 0.100 %, ss_085C_1v62 | 0.098 %, ss_085C_1v62 | 0.0004 to 0.098 % |
-| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.23 nA, tt_027C_1v80 | 1.24 nA, tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) |
-| output offset, 30 fixed-seed samples (offset) | at most 25 mV | not run | 7.9 mV, tt_027C_1v80 | mean less and plus 3 sigma -7.9 and 6.2 mV |
-| supply current, dark (idd) | at most 200 uA | 196.0 uA, tt_027C_1v80 | 197.7 uA, tt_027C_1v80 | tt only |
-| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V, tt_027C_1v80 | 0.750 V, tt_027C_1v80 | tt only |
-| gain against the corner's own Rf (gain) | -2 to 2 % | -0.127 %, ss_085C_1v62 | -0.126 %, ss_085C_1v62 | -0.126 to -0.021 % |
-| dark output less reference (dark) | -25 to 25 mV | -1.50 mV, ff_n20C_1v98 | -2.05 mV, ss_n20C_1v62 | -2.05 to -0.29 mV |
-| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm, ff_n20C_1v98 | 25.3 kOhm, ff_n20C_1v98 | 25.3 to 34.1 kOhm |
-| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV, ff_n20C_1v98 | 2.05 mV, ss_n20C_1v62 | 0.29 to 2.05 mV |
-| model against transistors (model_bw) | at most 10 % | not built | not built | the model is not built yet |
-| THD stretch goal (thd_60) | at most -60 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | stretch |
-| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us, ss_085C_1v62 | 0.75 us, ss_085C_1v62 | stretch, 0.44 to 0.75 us |
+| row | limit | schematic, worst | extracted, worst | extracted, range | model, worst |
+|---|---|---|---|---|---|
+| closed-loop bandwidth (bw) | at least 2 MHz | 2.46 MHz, ss_085C_1v62 | 2.46 MHz, ss_085C_1v62 | 2.46 to 4.80 MHz | 2.51 MHz at 12.5 uA, ss_n20C_1v62 |
+| transimpedance loop margin (pm) | at least 55 deg | 60.2 deg, ff_085C_1v98 | 59.2 deg, ff_085C_1v98 | 59.2 to 71.9 deg | 64.8 deg at 12.5 uA, ff_085C_1v98 |
+| follower loop margin (pm_follower) | at least 55 deg | 58.9 deg, ff_085C_1v98 | 55.3 deg, ff_085C_1v98 | 55.3 to 70.3 deg | no figure |
+| buffer loop margin (pm_buffer) | at least 55 deg | 71.0 deg, ff_085C_1v98 | 69.7 deg, ss_n20C_1v62 | 69.7 to 71.9 deg | no figure |
+| THD, 50 kHz, 2.5 to 22.5 uA (thd) | at most -50 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | -86.5 to -77.4 dBc | -95.2 dBc, static part only, ss_085C_1v62 |
+| deviation from best-fit line (inl) | at most 0.5 % FS | 0.100 %, ss_085C_1v62 | 0.098 %, ss_085C_1v62 | 0.0004 to 0.098 % | 0.097 %, ss_085C_1v62 |
+| input noise, 10 Hz to 100 kHz (noise) | at most 1.5 nA rms | 1.23 nA, tt_027C_1v80 | 1.24 nA, tt_027C_1v80 | 1.13 to 1.24 nA (tt and slow corners) | 1.25 nA, tt_027C_1v80 |
+| output offset, 30 fixed-seed samples (offset) | at most 25 mV | not run | 7.9 mV, tt_027C_1v80 | mean less and plus 3 sigma -7.9 and 6.2 mV | no figure |
+| supply current, dark (idd) | at most 200 uA | 196.0 uA, tt_027C_1v80 | 197.7 uA, tt_027C_1v80 | tt only | no figure |
+| full-scale step (step_tt) | 0.735 to 0.765 V | 0.750 V, tt_027C_1v80 | 0.750 V, tt_027C_1v80 | tt only | no figure |
+| gain against the corner's own Rf (gain) | -2 to 2 % | -0.127 %, ss_085C_1v62 | -0.126 %, ss_085C_1v62 | -0.126 to -0.021 % | no figure |
+| dark output less reference (dark) | -25 to 25 mV | -1.50 mV, ff_n20C_1v98 | -2.05 mV, ss_n20C_1v62 | -2.05 to -0.29 mV | -2.05 mV, ss_n20C_1v62 (from the dc sweep) |
+| least incremental transimpedance (monotonic) | at least 0 kOhm | 25.3 kOhm, ff_n20C_1v98 | 25.3 kOhm, ff_n20C_1v98 | 25.3 to 34.1 kOhm | no figure |
+| start-up error after a supply ramp (startup) | at most 25 mV | 1.50 mV, ff_n20C_1v98 | 2.05 mV, ss_n20C_1v62 | 0.29 to 2.05 mV | no figure |
+| model against transistors (model_bw) | at most 10 % | not run | 2.92 %, ss_n20C_1v62 | 0.23 to 2.92 % | the row itself |
+| THD stretch goal (thd_60) | at most -60 dBc | -77.6 dBc, ss_085C_1v62 | -77.4 dBc, ss_085C_1v62 | stretch | -95.2 dBc, static part only |
+| settling to 0.1 % after 20 uA (settle) | at most 5 us | 0.75 us, ss_085C_1v62 | 0.75 us, ss_085C_1v62 | stretch, 0.44 to 0.75 us | no figure |
 
 The project's own rows, in signoff/skipt.toml, from the same runs:
 
@@ -132,7 +132,7 @@ Run the tests, as CI does (pytest on the measurement scripts, then `signoff run`
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
+`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). Three more targets run outside CI for the datasheet: `make ppg` (the model's 60 s PPG records at the five corners, about a minute), `make offset200` (200 offset samples at tt, about 6 minutes) and `make plots` (the datasheet's curves, about 3 minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
 
 | testbench | prints |
 |---|---|
@@ -150,7 +150,8 @@ make test
 | bench/review.spice | standby and pair currents, rx, gate-node poles (schematic only, as it probes devices) |
 | bench/power.spice | supply current by block and its main branches |
 | bench/xnoise.spice | drain noise of one X device of each type at standby |
+| model.bench (command, decks in bench/model/) | model_bw_mhz, transistor_bw_mhz, bw_err_pct, model_pm_deg and the fitted parameters (see model/README.md) |
 
-The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Two planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run, to the schematic and to the layout script alike, so that the faulty core is drawn and extracted too. One drops a segment of Rf and must fail step_tt, and the other halves the NMOS Z replica and must fail the dark row. Both are caught on the extracted core.
+The measurement scripts in `measure/` read ngspice's wrdata tables and have their own tests in `tests/`. Three planted circuit faults are patches in tests/faults/ that signoff applies to a copy on every run, to the schematic and to the layout script alike, so that the faulty core is drawn and extracted too. One drops a segment of Rf and must fail step_tt, one halves the NMOS Z replica and must fail the dark row, and one draws Cz at twice its area, which moves the model's fitted Cz from 1.35 to 2.82 pF and its bandwidth from 3.33 to 1.55 MHz at tt and must fail the bw row. All three are caught on the extracted core.
 
-The design choices and the failures met on the way are in doc/design_notes.md, and the review findings with the testbench that covers each are in doc/design_review.rst.
+The datasheet, with the error budget, the PPG records and the curves, is doc/datasheet.md. The design choices and the failures met on the way are in doc/design_notes.md, and the review findings with the testbench that covers each are in doc/design_review.rst.

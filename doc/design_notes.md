@@ -201,3 +201,11 @@ Development runs on the schematic (probe testbench, ss_n20C_1v62, buffer margin 
 Moving the drive copy onto pgate removed the follower offset, but the copy then closed a local loop through the pgate pole, which rang near 50 MHz once the copy had 9 or 16 units. The three-pair variant would cost about half the current, but it was not run on the extracted core.
 
 In `signoff run signoff/skipt.toml` on the extracted core the buffer margin now reads 64.0 degrees in the worst of 30 samples at ss_n20C_1v62 and 68.6 degrees at tt, against 44.8 and 51.4 before. The transimpedance margin reads 55.3 degrees in the worst sample at ff_085C_1v98 (56.1 before), the follower margin there is unchanged at 49.8 degrees, and idd reads 197.7 uA at tt against 186.7 before.
+
+## Model of the X node
+
+The first model took Zx as rx with one follower pole and the X-node capacitance, and its bandwidth read 9 to 32 % above the transistors' over the five corners. The opened-loop run showed why. Zx falls from rx to about rx/2.5 between 0.3 and 5 MHz, because the 2.5 pF across the X devices' source resistors bypasses them there, so the X stage is stiffer than rx at the loop's crossover. With that shelf and two follower poles the model read 6.6 to 9.2 % low, and a second-order follower (its frequency and Q) in place of the two poles brought it within 3 %. The opened loop first left OUT without the load of Rf, so even the measured parts recombined without a fit read 1.6 to 2.7 % high. An AC copy of Rf on OUT fixed that. The model now agrees within 0.23 to 2.92 % (`make ppg`, five corners, extracted core), and model/README.md tables each attempt.
+
+## Peaking with a small detector
+
+The capacitance plot (`make plots`, extracted core at 12.5 uA) shows the response peaking near 19 MHz when the detector is below 10 pF, 9.2 dB at 7.5 pF at tt and 7.0 dB at ff_085C_1v98, while from 10 to 50 pF it peaks at most 2.2 dB. The loop testbench runs only with the 20 pF detector of the specification, so which loop loses its margin there has not been traced. The datasheet limits the detector to 10 pF and more, and the case stands in signoff/pending.

@@ -87,7 +87,7 @@ The Zx of the first form had no shelf, but the simulated Zx falls from rx to abo
 
 ## PPG record
 
-`make ppg` runs the model bench at tt_027C_1v80 and then `python -m model.ppg` on its parameter file. The record is 60 s at 100 samples a second. The ambient light steps every 10 s through 10, 90, 30, 70, 10 and 50 % of full scale, and a 1.2 Hz pulse of 2.5 uA peak to peak with a second harmonic rides on it. The record passes through the static transfer with the model's noise, generated with seed 1. Below 50 Hz the white and flicker density is shaped in the frequency domain. The sampler has no anti-alias filter, so the noise from 50 Hz up through the closed loop's roll-off (3.33 MHz at -3 dB) folds into the record as white noise.
+`make ppg` runs the model bench at the five corners and then `python -m model.ppg` on each parameter file. The figures below are those at tt_027C_1v80, and the datasheet tables every corner. The record is 60 s at 100 samples a second. The ambient light steps every 10 s through 10, 90, 30, 70, 10 and 50 % of full scale, and a 1.2 Hz pulse of 2.5 uA peak to peak with a second harmonic rides on it. The record passes through the static transfer with the model's noise, generated with seed 1. Below 50 Hz the white and flicker density is shaped in the frequency domain. The sampler has no anti-alias filter, so the noise from 50 Hz up through the closed loop's roll-off (3.33 MHz at -3 dB) folds into the record as white noise.
 
 | figure | tt_027C_1v80 |
 |---|---|
