@@ -124,7 +124,7 @@ offset200: venv layout
 	exit $$status
 
 # Draw the datasheet plots from the extracted core, each script running its own testbench
-PLOTS := transfer response capacitance noise spectrum step
+PLOTS := transfer response capacitance margins noise spectrum step
 
 plots: venv layout
 	@status=0; \

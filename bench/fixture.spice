@@ -13,7 +13,8 @@ Vsupply supplysrc 0 dc {vdd*supply_start} pwl(0 {vdd*supply_start} {supply_rise}
 Rsupply supplysrc vdd 0.5
 
 * Detector capacitance and shunt
-Cdet in 0 20p
+.param cdet=20p
+Cdet in 0 {cdet}
 Rdet in 0 10meg
 
 * Reference through its series resistance

@@ -63,12 +63,26 @@ def fixture_values(path=FIXTURE) -> dict:
     """Values of the fixture's detector and load elements."""
     wanted = {"cdet": ("in", "0"), "rdet": ("in", "0"), "cload": ("out", "refsrc"), "rload": ("out", "refsrc")}
     values = {}
+    parameters = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
+
+        # Keep the defaults that an element can name in braces
+        if words and words[0].lower() == ".param":
+            for name, _, value in (word.partition("=") for word in words[1:]):
+                parameters[name.lower()] = value
+            continue
+
         if len(words) >= 4 and words[0].lower() in wanted:
             if tuple(word.lower() for word in words[1:3]) != wanted[words[0].lower()]:
                 raise BenchError(f"{words[0]} in {path} is no longer between {' and '.join(wanted[words[0].lower()])}")
-            values[words[0].lower()] = spice_number(words[3])
+            value = words[3]
+            if value.startswith("{") and value.endswith("}"):
+                name = value[1:-1].strip().lower()
+                if name not in parameters:
+                    raise BenchError(f"{words[0]} in {path} names {value}, which no .param above it sets")
+                value = parameters[name]
+            values[words[0].lower()] = spice_number(value)
     missing = sorted(set(wanted) - set(values))
     if missing:
         raise BenchError(f"{path} has no {', '.join(missing)}")

@@ -210,3 +210,16 @@ def test_fixture_without_the_detector_is_refused(tmp_path):
     path.write_text("Cload out refsrc 10p\nRload out refsrc 20k\n")
     with pytest.raises(BenchError, match="cdet, rdet"):
         fixture_values(path)
+
+
+def test_fixture_detector_from_its_parameter(tmp_path):
+    path = tmp_path / "fixture.spice"
+    path.write_text(".param cdet=7.5p\nCdet in 0 {cdet}\nRdet in 0 10meg\nCload out refsrc 10p\nRload out refsrc 20k\n")
+    assert fixture_values(path)["cdet"] == pytest.approx(7.5e-12)
+
+
+def test_fixture_parameter_without_default_is_refused(tmp_path):
+    path = tmp_path / "fixture.spice"
+    path.write_text("Cdet in 0 {cdet}\nRdet in 0 10meg\nCload out refsrc 10p\nRload out refsrc 20k\n")
+    with pytest.raises(BenchError, match="no .param"):
+        fixture_values(path)

@@ -43,7 +43,7 @@ Two NMOS devices in the X stage (the PMOS gate follower and its copy in the T0 r
 
 ## Results
 
-Every row is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core. The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
+Every row is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core with the specification's 20 pF detector. Every loop keeps 55 deg at every corner only from 20 to 25 pF of detector capacitance, and 45 deg from 15 to 50 pF (datasheet, Detector capacitance). The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
 
 | row | limit | schematic, worst | extracted, worst | extracted, range | model, worst |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Run the tests, as CI does (pytest on the measurement scripts, then `signoff run`
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). Three more targets run outside CI for the datasheet: `make ppg` (the model's 60 s PPG records at the five corners, about a minute), `make offset200` (200 offset samples at tt, about 6 minutes) and `make plots` (the datasheet's curves, about 3 minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
+`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). Three more targets run outside CI for the datasheet: `make ppg` (the model's 60 s PPG records at the five corners, about a minute), `make offset200` (200 offset samples at tt, about 6 minutes) and `make plots` (the datasheet's curves, about 10 minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
 
 | testbench | prints |
 |---|---|

@@ -27,13 +27,27 @@ spice/skipt_tia.spice makes the three ties, so a design that uses SKIPT as a two
 | supply | 1.62 | 1.80 | 1.98 | V |
 | temperature | -20 | 27 | 85 | C |
 | photocurrent | 0 | | 25 | uA |
-| detector capacitance | 10 | 20 | 50 | pF |
+| detector capacitance | 15 | 20 | 50 | pF |
 | detector shunt resistance | | 10 | | MOhm |
 | reference | | 0.5 through 1 kOhm | | V |
 | bias current | | 5 | | uA |
 | load | | 10 pF and 20 kOhm to the reference | | |
 
-Every figure below was made with the detector of 20 pF and 10 MOhm, the reference, the bias and the load of the table (bench/fixture.spice). Below 10 pF of detector capacitance the response peaks near 19 MHz (9.2 dB at 7.5 pF at tt), so a smaller detector must not be used until that loop is traced.
+Every figure below was made with the detector of 20 pF and 10 MOhm, the reference, the bias and the load of the table (bench/fixture.spice), unless it says otherwise.
+
+## Detector capacitance
+
+The follower loop closes through the detector, so the detector capacitance sets its margin, and it sets the transimpedance loop's too. The loop testbench was run with the detector from 10 to 50 pF at the five corners (`make plots`, margins plot, which runs `signoff sim signoff/plots/skipt_plots.toml loop --samples 0 --at cdet=10p,...,50p` on the extracted core).
+
+| detector | every loop at least 55 deg | every loop at least 45 deg |
+|---|---|---|
+| tt_027C_1v80 | 17.5 to 40 pF | 15 to 50 pF |
+| ss_n20C_1v62 | 15 to 50 pF | 12.5 to 50 pF |
+| ss_085C_1v62 | 17.5 to 40 pF | 12.5 to 50 pF |
+| ff_n20C_1v98 | 17.5 to 30 pF | 15 to 50 pF |
+| ff_085C_1v98 | 20 to 25 pF | 15 to 50 pF |
+
+The ranges are those of the sampled values, so a boundary lies between the value given and the next one out. Below 15 pF the follower loop loses its margin fast (23 to 31 deg at 10 pF), and the response peaks near 19 MHz (9.2 dB at 7.5 pF at tt, capacitance plot). Above 25 pF the transimpedance loop falls under 55 deg at ff_085C_1v98, down to 45.1 deg at 50 pF. The specification's margins hold over every corner only from 20 to 25 pF, so a detector of 15 to 50 pF works with at least 45 deg, and one near 20 pF keeps the full margin.
 
 ## Performance
 
@@ -110,6 +124,7 @@ Each plot is made by its script in plots/ from a simulation of the extracted cor
 |---|---|---|
 | transfer and its deviation from the best-fit line | ![transfer](plots/transfer.png) | slope 29.99 kOhm at tt, 25.27 to 34.94 kOhm over the corners, deviation at most 0.096 % of 0.75 V (ss_085C_1v62, 0.5 uA steps) |
 | closed-loop response at the five corners | ![response](plots/response.png) | -3 dB at 3.38 MHz at tt and 12.5 uA, 2.59 to 4.84 MHz over the corners, peaking at most 0.55 dB |
+| loop margins against detector capacitance | ![margins](plots/margins.png) | see Detector capacitance above |
 | bandwidth and peaking against detector capacitance | ![capacitance](plots/capacitance.png) | 3.38 MHz at 20 pF at tt, peaking 1.54 dB at 50 pF at tt and 2.17 dB at ff_085C_1v98 |
 | input noise density | ![noise](plots/noise.png) | 4.47 pA per root hertz at 10 kHz at tt, 81.6 at 10 Hz |
 | output spectrum, 50 kHz sine from 2.5 to 22.5 uA | ![spectrum](plots/spectrum.png) | -82.6 dBc at tt, -77.4 dBc at ss_085C_1v62 |

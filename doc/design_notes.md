@@ -206,6 +206,6 @@ In `signoff run signoff/skipt.toml` on the extracted core the buffer margin now 
 
 The first model took Zx as rx with one follower pole and the X-node capacitance, and its bandwidth read 9 to 32 % above the transistors' over the five corners. The opened-loop run showed why. Zx falls from rx to about rx/2.5 between 0.3 and 5 MHz, because the 2.5 pF across the X devices' source resistors bypasses them there, so the X stage is stiffer than rx at the loop's crossover. With that shelf and two follower poles the model read 6.6 to 9.2 % low, and a second-order follower (its frequency and Q) in place of the two poles brought it within 3 %. The opened loop first left OUT without the load of Rf, so even the measured parts recombined without a fit read 1.6 to 2.7 % high. An AC copy of Rf on OUT fixed that. The model now agrees within 0.23 to 2.92 % (`make ppg`, five corners, extracted core), and model/README.md tables each attempt.
 
-## Peaking with a small detector
+## Detector capacitance
 
-The capacitance plot (`make plots`, extracted core at 12.5 uA) shows the response peaking near 19 MHz when the detector is below 10 pF, 9.2 dB at 7.5 pF at tt and 7.0 dB at ff_085C_1v98, while from 10 to 50 pF it peaks at most 2.2 dB. The loop testbench runs only with the 20 pF detector of the specification, so which loop loses its margin there has not been traced. The datasheet limits the detector to 10 pF and more, and the case stands in signoff/pending.
+The capacitance plot (`make plots`, extracted core at 12.5 uA) showed the response peaking near 19 MHz when the detector is below 10 pF, 9.2 dB at 7.5 pF at tt. Running the loop testbench with the detector set by `--at cdet=...` (the margins plot) traced it to the follower loop, whose margin falls from 64 deg at 20 pF to 29 deg at 10 pF at tt. The detector is the follower's load, and a smaller one raises the follower crossover (6.2 MHz at 20 pF and 13.6 MHz at 10 pF at tt in the dark, in development runs of the same testbench) towards the poles at T and the gate nodes, which the review testbench puts at 32 to 42 MHz. A larger detector costs the transimpedance loop instead, through the factor (1 + s Cd Rf) of its feedback, and at ff_085C_1v98 that loop reads 55.6 deg at 25 pF and 45.1 deg at 50 pF. Every loop holds 55 deg at every corner only from 20 to 25 pF, and 45 deg from 15 to 50 pF. The specification's detector is 20 pF, so every row is met, but the window is narrow. The datasheet gives the range, and it stands in signoff/pending.
