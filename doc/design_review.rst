@@ -50,8 +50,8 @@ The design plan (the SKIPT architecture) was reviewed before design by reviewers
    * - R8
      - A two-pole model misses the transistors' bandwidth by 17 to 40 %.
      - serious
-     - Not built yet. The model and its testbench are on the pending list.
-     - model_bw row (pending)
+     - The model takes Zx with the bypass shelf of the X devices' source resistors and a second-order follower, Zt with Rz and Cz, and a second-order buffer, each fitted at the corner to an opened-loop run of the extracted core. A first form with one follower pole missed by 9 to 32 %, as the case says. The model now agrees within 0.23 to 2.92 % at the five corners.
+     - model_bw row at every corner (model command bench)
    * - R9
      - The locked configuration is of kind models, which runs no DRC or LVS.
      - serious
