@@ -52,7 +52,7 @@ test: venv layout
 	cat signoff/pending; \
 	exit $$failed
 
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Print the design-review operating figures at the corners that the review names
@@ -63,7 +63,7 @@ review: venv
 	done
 
 # Run every bench at the typical corner, two at a time, and show the rows
-table: venv
+table: venv layout
 	@echo "table: every bench at $(TYPICAL)"
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) -j 2 --out $(TABLE_OUT) || status=$$?; \
@@ -90,7 +90,7 @@ CROSSINGS_CONFIG := signoff/crossings/skipt_crossings.toml
 CROSSINGS := ss_085C_1v62_rlow ss_n20C_1v62_rlow ff_085C_1v62 ff_085C_1v62_rhigh sf_027C_1v80 fs_027C_1v80
 CROSSING_BENCHES := startup dc step ac loop headroom
 
-crossings: venv
+crossings: venv layout
 	@mkdir -p build/crossings; status=0; \
 	{ echo "# SKIPT at the crossings"; echo; \
 	  echo "Written by \`make crossings\`, which runs \`signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner CORNER --samples 0\` on the extracted core at each corner below, so the rows with mismatch samples are left out. Each table is signoff's own, so a missed row reads as missed. The step_tt row is judged at the typical corner only, because elsewhere the step follows the spread of the feedback resistor, which the gain row judges, so its misses here are expected."; echo; \
