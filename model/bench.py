@@ -12,11 +12,11 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from measure import wavefile
+from measure.command import MeasurementError, run
 from measure.noise import integrated_rms
-from measure.wavefile import WaveFileError
 
 from . import skipt_model as model
-from .skipt_model import ModelError, Parameters
+from .skipt_model import Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "fixture.spice"
@@ -44,7 +44,7 @@ FIT_LIMIT = 0.15
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-class BenchError(Exception):
+class BenchError(MeasurementError):
     """A failed simulation or fit."""
 
 
@@ -216,6 +216,81 @@ def fit_noise(noise_wave):
     return {"noise_white_a": white, "noise_corner_hz": corner}, integrated_rms(frequency, density, NOISE_BAND_HZ)
 
 
+def bench_figures(folder: Path, header: Path, netlist: Path, start: float) -> dict:
+    """Simulate, fit and compare at the corner that signoff set."""
+    fixture = fixture_values()
+    fields = {"fixture": FIXTURE, "header": header.resolve(), "netlist": netlist.resolve(),
+              "photocurrent": f"{PHOTOCURRENT_A:.6g}", "inductance": f"{BREAK_INDUCTANCE_H:.6g}",
+              "capacitance": f"{BREAK_CAPACITANCE_F:.6g}"}
+
+    # Simulate the closed amplifier and take Rf from it
+    run_deck("closed", folder, fields)
+    dc_wave = read_table(folder / "closed_dc.txt", ["v(out)", "v(in)", "v(refsrc)", "vrf#branch"])
+    noise_wave = read_table(folder / "closed_noise.txt", ["inoise_spectrum"])
+    closed_wave = read_table(folder / "closed_ac.txt", ["out_re", "out_im"])
+    fitted = {"cd_f": fixture["cdet"], "rsh_ohm": fixture["rdet"], "cload_f": fixture["cload"],
+              "rload_ohm": fixture["rload"], "photocurrent_a": PHOTOCURRENT_A}
+    fitted.update(fit_static(dc_wave))
+
+    # Simulate the opened loop with a copy of that Rf on OUT
+    run_deck("open", folder, fields | {"rf": f"{fitted['rf_ohm']:.6g}"})
+    columns = [f"{net}_{part}" for net in ["in", "z", "out", "fb", "ground"] for part in ["re", "im"]]
+    open_wave = read_table(folder / "open_ac.txt", columns)
+
+    # Fit the small-signal parameters
+    loop_fit, fit_errors = fit_loop(*measure_parts(open_wave, fixture))
+    fitted.update(loop_fit)
+    noise_fit, noise_simulated = fit_noise(noise_wave)
+    fitted.update(noise_fit)
+    parameters = Parameters(**fitted)
+
+    # Write the parameters, then read them back as every user will
+    path = folder / "model_parameters.json"
+    model.save_parameters(parameters, path, {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                                             "loop_band_hz": list(LOOP_BAND_HZ), **fit_errors})
+    parameters = model.load_parameters(path)
+    progress(f"wrote {path}")
+
+    # Compare the bandwidths
+    closed_response = complex_column(closed_wave, "out")
+    transistor_bw = model.bandwidth(closed_wave.scale, closed_response)
+    model_bw, model_peaking = model.model_bandwidth(parameters)
+    margin, crossover = model.model_phase_margin(parameters)
+    figures = {
+        "model_bw_mhz": model_bw / 1e6,
+        "transistor_bw_mhz": transistor_bw / 1e6,
+        "bw_err_pct": abs(model_bw - transistor_bw) / transistor_bw * 100,
+        "model_peaking_db": model_peaking,
+        "transistor_peaking_db": model.peaking_db(closed_wave.scale, closed_response),
+        "model_pm_deg": margin,
+        "model_crossover_mhz": crossover / 1e6,
+        "rf_kohm": parameters.rf_ohm / 1e3,
+        "rx_ohm": parameters.rx_ohm,
+        "bypass_mhz": parameters.bypass_hz / 1e6,
+        "degeneration": parameters.degeneration,
+        "follower_mhz": parameters.follower_hz / 1e6,
+        "follower_q": parameters.follower_q,
+        "rt_mohm": parameters.rt_ohm / 1e6,
+        "cp_pf": parameters.cp_f * 1e12,
+        "rz_kohm": parameters.rz_ohm / 1e3,
+        "cz_pf": parameters.cz_f * 1e12,
+        "buffer_gain": parameters.buffer_gain,
+        "buffer_mhz": parameters.buffer_hz / 1e6,
+        "buffer_q": parameters.buffer_q,
+        "offset_mv": parameters.offset_v * 1e3,
+        "gain_kohm": model.static_gain(parameters) / 1e3,
+        "inl_pct": model.line_deviation_pct(parameters),
+        "thd_dbc": model.thd_dbc(parameters, 12.5e-6, 10e-6),
+        "noise_white_pa": parameters.noise_white_a * 1e12,
+        "noise_corner_hz": parameters.noise_corner_hz,
+        "noise_na": model.integrated_noise(parameters, *NOISE_BAND_HZ) * 1e9,
+        "transistor_noise_na": noise_simulated * 1e9,
+        **fit_errors,
+        "bench_s": time.monotonic() - start,
+    }
+    return figures
+
+
 def main() -> int:
     start = time.monotonic()
     try:
@@ -226,88 +301,14 @@ def main() -> int:
         print(f"error: model: {error.args[0]} is not set, so the bench must run under signoff", file=sys.stderr)
         return 1
 
-    try:
-        fixture = fixture_values()
-        fields = {"fixture": FIXTURE, "header": header.resolve(), "netlist": netlist.resolve(),
-                  "photocurrent": f"{PHOTOCURRENT_A:.6g}", "inductance": f"{BREAK_INDUCTANCE_H:.6g}",
-                  "capacitance": f"{BREAK_CAPACITANCE_F:.6g}"}
+    # A missing ngspice or an unwritable folder fails the bench like a failed fit
+    def measure(_options):
+        try:
+            return bench_figures(folder, header, netlist, start)
+        except OSError as error:
+            raise BenchError(str(error)) from error
 
-        # Simulate the closed amplifier and take Rf from it
-        run_deck("closed", folder, fields)
-        dc_wave = read_table(folder / "closed_dc.txt", ["v(out)", "v(in)", "v(refsrc)", "vrf#branch"])
-        noise_wave = read_table(folder / "closed_noise.txt", ["inoise_spectrum"])
-        closed_wave = read_table(folder / "closed_ac.txt", ["out_re", "out_im"])
-        fitted = {"cd_f": fixture["cdet"], "rsh_ohm": fixture["rdet"], "cload_f": fixture["cload"],
-                  "rload_ohm": fixture["rload"], "photocurrent_a": PHOTOCURRENT_A}
-        fitted.update(fit_static(dc_wave))
-
-        # Simulate the opened loop with a copy of that Rf on OUT
-        run_deck("open", folder, fields | {"rf": f"{fitted['rf_ohm']:.6g}"})
-        columns = [f"{net}_{part}" for net in ["in", "z", "out", "fb", "ground"] for part in ["re", "im"]]
-        open_wave = read_table(folder / "open_ac.txt", columns)
-
-        # Fit the small-signal parameters
-        loop_fit, fit_errors = fit_loop(*measure_parts(open_wave, fixture))
-        fitted.update(loop_fit)
-        noise_fit, noise_simulated = fit_noise(noise_wave)
-        fitted.update(noise_fit)
-        parameters = Parameters(**fitted)
-
-        # Write the parameters, then read them back as every user will
-        path = folder / "model_parameters.json"
-        model.save_parameters(parameters, path, {"corner": os.environ.get("SIGNOFF_CORNER", ""),
-                                                 "loop_band_hz": list(LOOP_BAND_HZ), **fit_errors})
-        parameters = model.load_parameters(path)
-        progress(f"wrote {path}")
-
-        # Compare the bandwidths
-        closed_response = complex_column(closed_wave, "out")
-        transistor_bw = model.bandwidth(closed_wave.scale, closed_response)
-        model_bw, model_peaking = model.model_bandwidth(parameters)
-        margin, crossover = model.model_phase_margin(parameters)
-        figures = {
-            "model_bw_mhz": model_bw / 1e6,
-            "transistor_bw_mhz": transistor_bw / 1e6,
-            "bw_err_pct": abs(model_bw - transistor_bw) / transistor_bw * 100,
-            "model_peaking_db": model_peaking,
-            "transistor_peaking_db": model.peaking_db(closed_wave.scale, closed_response),
-            "model_pm_deg": margin,
-            "model_crossover_mhz": crossover / 1e6,
-            "rf_kohm": parameters.rf_ohm / 1e3,
-            "rx_ohm": parameters.rx_ohm,
-            "bypass_mhz": parameters.bypass_hz / 1e6,
-            "degeneration": parameters.degeneration,
-            "follower_mhz": parameters.follower_hz / 1e6,
-            "follower_q": parameters.follower_q,
-            "rt_mohm": parameters.rt_ohm / 1e6,
-            "cp_pf": parameters.cp_f * 1e12,
-            "rz_kohm": parameters.rz_ohm / 1e3,
-            "cz_pf": parameters.cz_f * 1e12,
-            "buffer_gain": parameters.buffer_gain,
-            "buffer_mhz": parameters.buffer_hz / 1e6,
-            "buffer_q": parameters.buffer_q,
-            "offset_mv": parameters.offset_v * 1e3,
-            "gain_kohm": model.static_gain(parameters) / 1e3,
-            "inl_pct": model.line_deviation_pct(parameters),
-            "thd_dbc": model.thd_dbc(parameters, 12.5e-6, 10e-6),
-            "noise_white_pa": parameters.noise_white_a * 1e12,
-            "noise_corner_hz": parameters.noise_corner_hz,
-            "noise_na": model.integrated_noise(parameters, *NOISE_BAND_HZ) * 1e9,
-            "transistor_noise_na": noise_simulated * 1e9,
-            **fit_errors,
-            "bench_s": time.monotonic() - start,
-        }
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise BenchError(f"{name} came out as {value}")
-    except (BenchError, ModelError, WaveFileError, OSError) as error:
-        print(f"error: model: {error}", file=sys.stderr, flush=True)
-        return 1
-
-    # Print only once every figure is known
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    return run("model", measure, None)
 
 
 if __name__ == "__main__":

@@ -7,11 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.command import MeasurementError
+from measure.linefit import transfer_figures
+
 FULL_SCALE_A = 25e-6
 FULL_SCALE_V = 0.75
 
 
-class ModelError(Exception):
+class ModelError(MeasurementError):
     """A parameter file or a figure that the model cannot use."""
 
 
@@ -217,9 +220,7 @@ def static_gain(p: Parameters):
 def line_deviation_pct(p: Parameters, low=0.0, high=FULL_SCALE_A, points=1001):
     """Largest deviation from the best-fit line, in percent of the full-scale output."""
     current = np.linspace(low, high, points)
-    output = static_output(p, current)
-    slope, intercept = np.polyfit(current, output, 1)
-    return float(np.max(np.abs(output - (slope * current + intercept))) / FULL_SCALE_V * 100)
+    return transfer_figures(current, static_output(p, current), 0.0, (low, high), FULL_SCALE_V)["inl_pct"]
 
 
 def thd_dbc(p: Parameters, center_a, amplitude_a, harmonics=5, points=256):

@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import wavefile  # noqa: E402
-from measure.command import MeasurementError  # noqa: E402
+from measure.command import MeasurementError, progress  # noqa: E402
+from model import skipt_model  # noqa: E402
 
 CONFIG = "signoff/plots/skipt_plots.toml"
 TYPICAL = "tt_027C_1v80"
@@ -44,10 +45,6 @@ class PlotError(Exception):
     """A run or a file that the plot needs is missing."""
 
 
-def progress(plot: str, message: str) -> None:
-    print(f"{plot}: {message}", flush=True)
-
-
 def figure(plot: str, name: str, value: float, unit: str, corner: str) -> None:
     """Print one key figure with the corner that made it, and keep it for the run's figure list."""
     line = f"{name} = {value:.4g} {unit} at {corner}"
@@ -55,27 +52,33 @@ def figure(plot: str, name: str, value: float, unit: str, corner: str) -> None:
     progress(plot, line)
 
 
-def simulate(plot: str, bench: str, corners: list[str]) -> dict[str, Path]:
-    """Run one plot testbench on the extracted core and return each corner's run folder."""
+def run_signoff(plot: str, bench: str, corners: list[str], options=(), cores: int = 2):
+    """Run one testbench on the extracted core into a cleared folder, and return it with the exit code."""
     out = Path("build") / "plots" / plot
 
     # Clear the last run so that a stale table can never stand in for a missing one
     if (ROOT / out).exists():
         shutil.rmtree(ROOT / out)
 
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "-j", "2",
-               "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", *options,
+               "-j", str(cores), "--out", str(out)]
     progress(plot, "running " + " ".join(command))
     result = subprocess.run(command, cwd=ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     for line in result.stdout.splitlines():
         progress(plot, f"  {line}")
-    if result.returncode != 0:
-        raise PlotError(f"signoff sim exited with {result.returncode}")
+    return ROOT / out, result.returncode
+
+
+def simulate(plot: str, bench: str, corners: list[str]) -> dict[str, Path]:
+    """Run one plot testbench on the extracted core and return each corner's run folder."""
+    out, status = run_signoff(plot, bench, corners)
+    if status != 0:
+        raise PlotError(f"signoff sim exited with {status}")
 
     # Check that every corner ran
     runs = {}
     for corner in corners:
-        folder = ROOT / out / "spec" / bench / corner
+        folder = out / "spec" / bench / corner
         if not (folder / "run.log").is_file():
             raise PlotError(f"{folder}: no run log, so {bench} did not run at {corner}")
         runs[corner] = folder
@@ -100,24 +103,13 @@ def response_figures(frequency: np.ndarray, gain_db: np.ndarray, passband_hz: fl
 
     The peak is searched over the whole record, so a resonance above the -3 dB point counts too.
     """
-    log_frequency = np.log10(frequency)
-    passband = value_at(log_frequency, gain_db, np.log10(passband_hz))
-
-    # Take the first fall through the -3 dB level, as the ac testbench does
-    target = passband - 3
-    start = int(np.searchsorted(frequency, passband_hz))
-    below = np.nonzero(gain_db[start:] < target)[0]
-    if len(below) == 0:
-        raise MeasurementError(f"the response never falls 3 dB below {passband:.2f} dB by {frequency[-1]:.6g} Hz")
-    index = start + int(below[0])
-    fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
-    corner_hz = 10 ** (log_frequency[index - 1] + fraction * (log_frequency[index] - log_frequency[index - 1]))
-
+    passband = value_at(np.log10(frequency), gain_db, np.log10(passband_hz))
+    response = 10 ** (gain_db / 20)
     peak = int(np.argmax(gain_db))
     return {
         "passband_db": passband,
-        "bandwidth_hz": float(corner_hz),
-        "peaking_db": float(max(gain_db[peak] - passband, 0.0)),
+        "bandwidth_hz": skipt_model.bandwidth(frequency, response, passband_hz),
+        "peaking_db": skipt_model.peaking_db(frequency, response, passband_hz),
         "peak_hz": float(frequency[peak]),
     }
 

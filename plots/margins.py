@@ -1,8 +1,6 @@
 # Loop margins against detector capacitance, generator of doc/plots/margins.png
 
 import csv
-import shutil
-import subprocess
 
 import matplotlib.pyplot as plt
 
@@ -18,22 +16,13 @@ FLOOR_DEG = 45
 
 def simulate():
     """Run the loop testbench at every corner and detector capacitance, and read its margins."""
-    out = common.ROOT / "build" / "plots" / PLOT
-    if out.exists():
-        shutil.rmtree(out)
     values = ",".join(f"{value:g}p" for value in PICOFARADS)
-    command = ["signoff", "sim", common.CONFIG, BENCH, "--corner", ",".join(common.CORNERS), "--samples", "0",
-               "--at", f"cdet={values}", "-j", "6", "--out", str(out.relative_to(common.ROOT))]
-    common.progress(PLOT, "running " + " ".join(command))
-    result = subprocess.run(command, cwd=common.ROOT, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    for line in result.stdout.splitlines():
-        if not line.startswith(BENCH):
-            common.progress(PLOT, f"  {line}")
+    out, status = common.run_signoff(PLOT, BENCH, common.CORNERS, ["--at", f"cdet={values}"], cores=6)
 
     # A missed row exits non-zero, so only a missing table counts as a failed run
     table = out / "spec" / "values.csv"
     if not table.is_file():
-        raise common.PlotError(f"signoff sim exited with {result.returncode} and left no {table}")
+        raise common.PlotError(f"signoff sim exited with {status} and left no {table}")
     margins = {}
     with open(table) as handle:
         for record in csv.DictReader(handle):
