@@ -5,7 +5,7 @@ SKIPT headroom of the X devices and their replicas
 
 * Core connected as skipt_tia connects it, instantiated here so that its inner nets are probed
 * by the schematic's names, which signoff maps onto the extracted core
-Xcore vdd 0 ibias ref in in out out out skipt_core
+Xcore vdd 0 ibias ref in in out out out in skipt_core
 Idet in 0 dc 0
 
 .control

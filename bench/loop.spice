@@ -4,7 +4,7 @@ SKIPT loop stability
 .include ../spice/skipt_core.spice
 
 * Core with its three loops broken by injection sources
-Xcore vdd 0 ibias ref in xs out os fb skipt_core
+Xcore vdd 0 ibias ref in xs out os fb in skipt_core
 Idet in 0 dc 0
 
 * Transimpedance loop, OUT to FB

@@ -4,7 +4,7 @@ SKIPT operating points of the design review
 .include ../spice/skipt_core.spice
 
 * Core with the follower loop opened at XS, the other loops closed
-Xcore vdd 0 ibias ref in xs out out out skipt_core
+Xcore vdd 0 ibias ref in xs out out out in skipt_core
 Idet in 0 dc 0
 Lxs in xs 1g
 Cxs xs xsac 1

@@ -751,7 +751,7 @@ def interleave(row, pattern, then=(), contact="middle", **letters):
 def feedback(chip):
     """Rf in six segments with a dummy at either end, Rz and the Cz plate."""
     row = Row(chip, "r")
-    row.resistor([20.5] * 6, 1.41, ("FB", "IN"), dummies=1)
+    row.resistor([20.5] * 6, 1.41, ("FB", "RM"), dummies=1)
     row.space(2)
     row.resistor([8], 0.35, ("Z", "ZC"))
     row.mim(27, 27, "ZC")
@@ -1062,7 +1062,7 @@ BLOCKS = {"bias": bias, "buffer": buffer, "feedback": feedback, "xstage": xstage
 # Only the supplies and the bias lines, which are bypassed, run in the channel at the left. Every
 # other net joins its rows with a trunk over them, next to its devices.
 LINES = ["IBUF", "IBIAS", "PB", "PBT", "VCN"]
-PORTS = ["VDD", "VSS", "IBIAS", "REF", "IN", "XS", "OUT", "OS", "FB"]
+PORTS = ["VDD", "VSS", "IBIAS", "REF", "IN", "XS", "OUT", "OS", "FB", "RM"]
 PROBED = ["T", "GP", "GN", "Z"]
 # The nets that set the loop margins, which take their tracks and trunk places first
 SENSITIVE = ["buf.sum", "buf.pdiodeos", "buf.invert", "buf.copy", "buf.pgate", "buf.pgatecopy", "buf.ngate",

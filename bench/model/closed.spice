@@ -7,7 +7,7 @@ SKIPT model bench, closed amplifier
 .include ${netlist}
 
 * Core closed as the amplifier, with Rf's current read at FB
-Xcore vdd 0 ibias ref in in out out fb skipt_core
+Xcore vdd 0 ibias ref in in out out fb in skipt_core
 Vrf fb out dc 0
 Idet in 0 dc 0 ac 1
 

@@ -8,7 +8,7 @@ SKIPT model bench, transimpedance loop opened at FB
 * Loop closed at DC through a large inductor and FB held at AC ground
 * The inductor and the capacitor resonate far below the sweep, and the bench subtracts the
 * inductor's own current from the one measured under FB.
-Xcore vdd 0 ibias ref in in out out fb skipt_core
+Xcore vdd 0 ibias ref in in out out fb in skipt_core
 Lbreak out fb ${inductance}
 Cground fb ground ${capacitance}
 Vground ground 0 dc 0
