@@ -13,7 +13,7 @@ space := $(subst ,, )
 BENCHES := dc step ac loop thd noise offset idd startup settle
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings offset200 layout plots ppg clean
+.PHONY: venv test sim table review crossings offset200 layout plots ppg logic reset rtl cosim clean
 
 venv: build/venv/installed
 
@@ -133,6 +133,24 @@ plots: venv layout
 	  $(PYTHON) plots/$$plot.py || { echo "plots: $$plot failed"; status=1; }; \
 	done; \
 	exit $$status
+
+# Run the self-checking testbench and the reset test of the control logic
+logic:
+	bench/logic/run logic
+
+reset:
+	bench/logic/run reset
+
+# Compile the control logic for ngspice's d_cosim, with the wrapper as the one top module
+rtl: build/rtl/skipt_ctrl.vvp
+
+build/rtl/skipt_ctrl.vvp: rtl/skipt_ctrl_cosim.sv rtl/skipt_ctrl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s skipt_ctrl_cosim -o $@ $^
+
+# Write two frames and a short one into the compiled logic inside ngspice, and read them back
+cosim: rtl
+	python3 bench/logic/cosim.py
 
 clean:
 	rm -rf build/venv build/signoff build/table

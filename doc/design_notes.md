@@ -209,3 +209,7 @@ The first model took Zx as rx with one follower pole and the X-node capacitance,
 ## Detector capacitance
 
 The capacitance plot (`make plots`, extracted core at 12.5 uA) showed the response peaking near 19 MHz when the detector is below 10 pF, 9.2 dB at 7.5 pF at tt. Running the loop testbench with the detector set by `--at cdet=...` (the margins plot) traced it to the follower loop, whose margin falls from 64 deg at 20 pF to 29 deg at 10 pF at tt. The detector is the follower's load, and a smaller one raises the follower crossover (6.2 MHz at 20 pF and 13.6 MHz at 10 pF at tt in the dark, in development runs of the same testbench) towards the poles at T and the gate nodes, which the review testbench puts at 32 to 42 MHz. A larger detector costs the transimpedance loop instead, through the factor (1 + s Cd Rf) of its feedback, and at ff_085C_1v98 that loop reads 55.6 deg at 25 pF and 45.1 deg at 50 pF. Every loop holds 55 deg at every corner only from 20 to 25 pF, and 45 deg from 15 to 50 pF. The specification's detector is 20 pF, so every row is met, but the window is narrow. The datasheet gives the range, and it stands in signoff/pending.
+
+## Serial clock edges counted twice in ngspice
+
+With the input adc_bridge at in_low 0.3 VDD and in_high 0.7 VDD, the control logic inside ngspice (the deck of `make cosim`) refused every frame, and each readback word held only the error flag (0x8000). An input between the two thresholds is x in the digital domain, and Icarus takes both 0 to x and x to 1 as rising edges, so each SCLK edge was counted twice and every frame came to 32 edges. The input bridge now has one threshold, in_low and in_high both at VDD/2, and the four frames of `make cosim` read back and set the outputs as the frame table gives.
