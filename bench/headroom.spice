@@ -2,10 +2,12 @@ SKIPT headroom of the X devices and their replicas
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
+.include ../spice/skipt_gain.spice
 
 * Core connected as skipt_tia connects it, instantiated here so that its inner nets are probed
 * by the schematic's names, which signoff maps onto the extracted core
-Xcore vdd 0 ibias ref in in out out out in skipt_core
+Xcore vdd 0 ibias ref in in out out out rm skipt_core
+Xgain vdd 0 rm in 0 skipt_gain
 Idet in 0 dc 0
 
 .control

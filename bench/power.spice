@@ -2,6 +2,7 @@ SKIPT supply current by block
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
+.include ../spice/skipt_gain.spice
 .include ../spice/skipt_tia.spice
 
 * Amplifier as the other testbenches run it

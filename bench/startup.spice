@@ -2,6 +2,7 @@ SKIPT start-up
 
 .include fixture.spice
 .include ../spice/skipt_core.spice
+.include ../spice/skipt_gain.spice
 .include ../spice/skipt_tia.spice
 
 * Ramp supply and bias from zero

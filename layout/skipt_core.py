@@ -751,7 +751,7 @@ def interleave(row, pattern, then=(), contact="middle", **letters):
 def feedback(chip):
     """Rf in six segments with a dummy at either end, Rz and the Cz plate."""
     row = Row(chip, "r")
-    row.resistor([20.5] * 6, 1.41, ("FB", "RM"), dummies=1)
+    row.resistor([20.48] * 6, 1.41, ("FB", "RM"), dummies=1)
     row.space(2)
     row.resistor([8], 0.35, ("Z", "ZC"))
     row.mim(27, 27, "ZC")

@@ -2,12 +2,12 @@
 
 * feedback resistor, six high-po segments
 .subckt skipt_rf A B VSS
-XR1 A N1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5 kOhm each, 30 kOhm at tt
-XR2 N1 N2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR3 N2 N3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR4 N3 N4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR5 N4 N5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR6 N5 B VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR1 A N1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.48 $ 5 kOhm each less a sixth of the G0 switch, so the two make 30 kOhm at tt
+XR2 N1 N2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.48
+XR3 N2 N3 VSS sky130_fd_pr__res_high_po w=1.41 l=20.48
+XR4 N3 N4 VSS sky130_fd_pr__res_high_po w=1.41 l=20.48
+XR5 N4 N5 VSS sky130_fd_pr__res_high_po w=1.41 l=20.48
+XR6 N5 B VSS sky130_fd_pr__res_high_po w=1.41 l=20.48
 .ends skipt_rf
 
 .subckt skipt_core VDD VSS IBIAS REF IN XS OUT OS FB RM

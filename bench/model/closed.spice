@@ -5,9 +5,11 @@ SKIPT model bench, closed amplifier
 .include ${fixture}
 .include ${header}
 .include ${netlist}
+.include ${gain}
 
 * Core closed as the amplifier, with Rf's current read at FB
-Xcore vdd 0 ibias ref in in out out fb in skipt_core
+Xcore vdd 0 ibias ref in in out out fb rm skipt_core
+Xgain vdd 0 rm in 0 skipt_gain
 Vrf fb out dc 0
 Idet in 0 dc 0 ac 1
 

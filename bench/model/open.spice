@@ -4,11 +4,13 @@ SKIPT model bench, transimpedance loop opened at FB
 .include ${fixture}
 .include ${header}
 .include ${netlist}
+.include ${gain}
 
 * Loop closed at DC through a large inductor and FB held at AC ground
 * The inductor and the capacitor resonate far below the sweep, and the bench subtracts the
 * inductor's own current from the one measured under FB.
-Xcore vdd 0 ibias ref in in out out fb in skipt_core
+Xcore vdd 0 ibias ref in in out out fb rm skipt_core
+Xgain vdd 0 rm in 0 skipt_gain
 Lbreak out fb ${inductance}
 Cground fb ground ${capacitance}
 Vground ground 0 dc 0
