@@ -209,3 +209,54 @@ The first model took Zx as rx with one follower pole and the X-node capacitance,
 ## Detector capacitance
 
 The capacitance plot (`make plots`, extracted core at 12.5 uA) showed the response peaking near 19 MHz when the detector is below 10 pF, 9.2 dB at 7.5 pF at tt. Running the loop testbench with the detector set by `--at cdet=...` (the margins plot) traced it to the follower loop, whose margin falls from 64 deg at 20 pF to 29 deg at 10 pF at tt. The detector is the follower's load, and a smaller one raises the follower crossover (6.2 MHz at 20 pF and 13.6 MHz at 10 pF at tt in the dark, in development runs of the same testbench) towards the poles at T and the gate nodes, which the review testbench puts at 32 to 42 MHz. A larger detector costs the transimpedance loop instead, through the factor (1 + s Cd Rf) of its feedback, and at ff_085C_1v98 that loop reads 55.6 deg at 25 pF and 45.1 deg at 50 pF. Every loop holds 55 deg at every corner only from 20 to 25 pF, and 45 deg from 15 to 50 pF. The specification's detector is 20 pF, so every row is met, but the window is narrow. The datasheet gives the range, and it stands in signoff/pending.
+
+## Second gain
+
+The second gain (spice/skipt_gain.spice) puts Rf_b, nine 30 kOhm segments of res_high_po at w 0.35 um, from RM to IN, and an NMOS switch from RM to IN at the X end. GAIN drives one local inverter whose output is the switch gate, so GAIN low, its reset level, closes the switch and gives the 30 kOhm gain (G0). Rf's six segments were shortened from 20.5 to 20.48 um, 27.7 Ohm together at tt, so that Rf and the closed switch make 29.998 kOhm at tt and step_tt still reads 0.750 V on the schematic. The figures below come from a development deck on the schematic (10 uA through the closed switch with both ends near 0.5 V, and a 1 MHz source on the network with both ends tied).
+
+| corner | switch on-resistance (Ohm) | Rf with the switch (kOhm) | G0 network at IN (fF) |
+|---|---|---|---|
+| tt_027C_1v80 | 30.7 | 29.998 | 101 |
+| ss_n20C_1v62 | 49.1 | 33.201 | 105 |
+| ss_085C_1v62 | 58.1 | 34.979 | 105 |
+| ff_n20C_1v98 | 14.3 | 25.266 | 95 |
+| ff_085C_1v98 | 27.5 | 26.625 | 95 |
+
+The switch's gate and junctions are most of the 100 fF, and Rf_b's own model capacitance is 8 to 12 fF. The open switch with 1.05 V across it leaks under 10 pA at every corner, which is mostly the simulator's gmin.
+
+The step testbench's copy of Rf is a copy of skipt_rf, which no longer holds the switch. The gain row therefore compares the step with the shortened Rf alone and counts the switch as gain error. It reads 0.036 to 0.118 % on the schematic over the five corners, where it read -0.127 to -0.021 % before.
+
+The G1 figures come from `signoff sim signoff/skipt.toml dc_g1 loop_g1 --schematic --samples 0` at the five corners. The dc_g1 gain error is the step from dark to 2.5 uA against 2.5 uA times the copies of Rf and Rf_b (r_g1), and its line is fitted over 0 to 2.5 uA with a full scale of 0.75 V. The dark output in G1 carries the detector shunt's 50 nA times 300 kOhm.
+
+| corner | r_g1 (kOhm) | gain error (%) | inl (% FS) | least slope (kOhm) | dark (mV) | pm, pm_x, pm_o (deg) |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 299.97 | -0.201 | 0.0034 | 299.2 | 13.0 | 82.9, 97.4, 80.1 |
+| ss_n20C_1v62 | 324.37 | -0.218 | 0.029 | 321.8 | 13.5 | 84.0, 100.1, 77.3 |
+| ss_085C_1v62 | 342.01 | -0.674 | 0.419 | 311.4 | 16.0 | 83.9, 95.1, 83.0 |
+| ff_n20C_1v98 | 258.58 | -0.189 | 0.0034 | 258.0 | 10.1 | 82.1, 98.0, 79.4 |
+| ff_085C_1v98 | 272.64 | -0.242 | 0.0061 | 271.8 | 11.8 | 81.4, 93.5, 82.7 |
+
+On the extracted core dc_g1 reads -0.673 % and 0.415 % at ss_085C_1v62, and loop_g1 reads 81.6 deg at ff_085C_1v98. At the crossing of fast transistors with high passives at 85 C and 1.62 V (ff_085C_1v62_rhigh in signoff/crossings/skipt_crossings.toml, extracted core) dc_g1 reads -2.00 % and an inl of 1.68 %, which misses the 0.5 % that the G1 sweep is held to. The slow crossing with low passives (ss_085C_1v62_rlow) reads -0.36 % and 0.011 %. The cause is the Z node's transresistance at the top of the swing (next section).
+
+## G0 switch on-resistance at the slow corner
+
+A switch of W/L 200 at the shortest length (30 by 0.15 um) read 65 Ohm at ss_n20C_1v62 against the 60 Ohm that the gain error allows, because at 0.15 um the channel no longer scales with L. Longer devices meet 60 Ohm at W/L 200 (54.5 Ohm at 50 by 0.25 um, 47.9 Ohm at 70 by 0.35 um), but the gate capacitance at IN grows with the square of the length, from 30 fF at 30 by 0.15 um to 176 fF at 70 by 0.35 um. The switch is 40 by 0.15 um in four fingers (W/L 267), which reads 49.1 Ohm at ss_n20C_1v62 with 40 fF of gate.
+
+## Z-node transresistance at the top of the swing
+
+In G1 the error current of the Z node flows through 300 kOhm, so the Z node's DC transresistance sets the gain error and the line fit. The dc_g1 testbench prints zt_min_mohm, the least ratio of the change of Z to the change of the X current between neighbouring points of the sweep, up to OUT = 1.40 V. The X current is taken as the photocurrent plus the detector shunt's current less the current that an ammeter at FB reads in Rf, and the deck runs with tight tolerances because that difference is a few nA of several uA. The figure must be 35 MOhm or more at every corner. On the schematic it reads 106, 3.1, 1.7, 120 and 89 MOhm at tt_027C_1v80, ss_n20C_1v62, ss_085C_1v62, ff_n20C_1v98 and ff_085C_1v98, and 1.17 MOhm on the extracted core at ss_085C_1v62.
+
+At OUT = 1.40 V in G1 at ss_085C_1v62, Z sits at 1.44 V, because the buffer needs 38 mV at its input to source the 48 uA of its load. That leaves 181 mV from VDD for the replica's source resistor (54 mV), XM1 (102 mV) and XM2 (31 mV). A development deck of the replica stack alone (source resistor, XM1 with its gate set by a matched diode at 2.6 uA, XM2 with its gate a fixed step below, drain swept) shows that 35 MOhm needs 303 mV from VDD at ss_085C_1v62 and 263 mV at ss_n20C_1v62, with the best step between the gates (0.19 to 0.22 V). The best sizing tried, a source resistor of half the value with XM2 60 um wide, still needs 272 and 238 mV. Z must therefore sit 90 to 120 mV lower against OUT at the top of the swing, which the X stage and the Z mirrors cannot give by their sizes.
+
+Three repairs were tried on the schematic. Each Zt figure comes from the G1 sweep as dc_g1 takes it, in a development deck, and each margin from the loop testbench at ff_085C_1v98, where the extracted core keeps only 0.34 deg of follower margin over the 55 deg row.
+
+| attempt | least Zt up to 1.40 V (MOhm) | pm and pm_follower at ff_085C_1v98 (deg) | result |
+|---|---|---|---|
+| none (kept) | 1.7 at ss_085C_1v62, 3.1 at ss_n20C_1v62 | 60.13, 58.91 | |
+| 1: XM16 and XM2 60 um wide, VCP step cut to 0.12 V (XR6 14 um) | 1.9 at ss_085C_1v62, 4.3 at ss_n20C_1v62 | 59.73, 57.57 | XM1 falls to 97 mV, so the x_pmos_headroom row would be missed |
+| 2: buffer N pair with the OS device 0.75 um wide against 6 um, so Z sits below OUT above the hand-over | 82 or more at all five corners | 46.95, 40.99 | Z moves 120 mV against OUT across the hand-over, which raises the buffer's gain from Z to OUT to about 1.6 there |
+| 3: both pairs in a ratio of 6 (P pair Z side 2 by 1.665 um against 12 by 1.665 um, N pair OS side 1 um against 6 um) and the VCN diode 1 by 6 um instead of 1 by 12 um | 61 or more at all five corners | 59.77, 55.90 | the follower margin falls 3 deg, which the extracted core cannot give |
+
+In the third attempt Z sits 80 to 130 mV below OUT from dark to full scale, and the lower VCN keeps the NMOS replica and its cascode saturated at the bottom. The follower margin falls for two reasons. The N pair now works only from a higher OUT, so the buffer's transconductance dips between about 0.6 and 0.9 V, and the lower VCN takes drain voltage from the NMOS X device (VCN alone costs 0.45 deg of follower margin and 0.3 deg of transimpedance margin). Milder ratios with 5 um P units and the N tail doubled reach only 26 MOhm at ss_085C_1v62 and still lose 0.9 deg of follower margin (58.03 deg at 9 uA in a finer level sweep). A longer Rz buys transimpedance margin without costing follower margin (61.18 deg and 58.90 deg at 9 kOhm), but nothing tried buys follower margin back: PMOS bypass capacitors 6 or 10 um wide instead of 8 um read 58.11 and 58.65 deg.
+
+The core is therefore kept as it was, and the Z node's transresistance at the top of the swing stays short of 35 MOhm at the slow corners. The G1 rows still hold at the five corners, but not at the fast crossing with high passives. A repair needs a downward step of Z against OUT of about 110 mV that keeps the buffer's transconductance through its hand-over, together with follower margin found elsewhere, which the poles at T and at the gate nodes only give for more current than the budget leaves.
