@@ -10,10 +10,10 @@ CORNER ?= tt_027C_1v80
 TYPICAL := tt_027C_1v80
 comma := ,
 space := $(subst ,, )
-BENCHES := dc step ac loop thd noise offset idd startup settle
+BENCHES := dc step ac loop thd noise offset idd startup settle dc_g1 loop_g1 modes dac noise_dac
 TABLE_OUT ?= build/table
 
-.PHONY: venv test sim table review crossings offset200 layout plots ppg logic reset rtl cosim clean
+.PHONY: venv test sim table review crossings offset200 layout plots ppg logic reset rtl clean
 
 venv: build/venv/installed
 
@@ -37,7 +37,7 @@ doc/skipt_core_layout.png: layout/skipt_core.py
 	$(LAYOUT_PYTHON) layout/skipt_core.py --out build/gds/skipt_core.gds --png $@
 
 # Run the unit tests, then every sign-off configuration, then show what is open
-test: venv layout
+test: venv layout rtl
 	@echo "test: pytest on tests/"
 	@status=0; $(PYTHON) -m pytest tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests, which is a failure"; exit 1; \
@@ -52,7 +52,7 @@ test: venv layout
 	cat signoff/pending; \
 	exit $$failed
 
-sim: venv layout
+sim: venv layout rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Print the design-review operating figures at the corners that the review names
@@ -63,7 +63,7 @@ review: venv
 	done
 
 # Run every bench at the typical corner, two at a time, and show the rows
-table: venv layout
+table: venv layout rtl
 	@echo "table: every bench at $(TYPICAL)"
 	@status=0; \
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) -j 2 --out $(TABLE_OUT) || status=$$?; \
@@ -148,9 +148,9 @@ build/rtl/skipt_ctrl.vvp: rtl/skipt_ctrl_cosim.sv rtl/skipt_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s skipt_ctrl_cosim -o $@ $^
 
-# Write two frames and a short one into the compiled logic inside ngspice, and read them back
-cosim: rtl
-	python3 bench/logic/cosim.py
+# Type out the serial host of the modes testbench
+bench/modes_host.spice: bench/modes_host.py
+	python3 bench/modes_host.py --out $@
 
 clean:
 	rm -rf build/venv build/signoff build/table

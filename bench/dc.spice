@@ -3,6 +3,7 @@ SKIPT dc transfer
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 .include ../spice/skipt_tia.spice
 
 * Power up from zero for the dark check

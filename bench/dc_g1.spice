@@ -3,16 +3,21 @@ SKIPT dc transfer in the 300 kOhm gain
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 
 * Tight tolerances, because the X current is read as the small difference of larger ones
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9
+* A shunt of 1 TOhm at every node gives the off DAC's inner nodes, which sit between off
+* devices, a path to ground. Without it the sweep fell back to a transient operating point at
+* most points and took half an hour.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9 rshunt=1e12
 
 * Power up from zero for the dark check
 .param supply_start=0 supply_rise=10u
 
 * Core and gain network connected as skipt_analog connects them, with Rf's current read at FB
-Xcore vdd 0 ibias ref in in out out fb rm skipt_core
+Xcore vdd 0 nb ref in in out out fb rm skipt_core
 Xgain vdd 0 rm in gain skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Vfb out fb dc 0
 Idet in 0 dc 0
 
@@ -39,10 +44,8 @@ meas tran dark_settled avg dark from=35u to=40u
 set dark_plot = $curplot
 
 * Sweep the photocurrent past OUT = 1.40 V at the full supply and bias
-let supply_final = v(supplysrc)[length(v(supplysrc)) - 1]
-alter vsupply dc = $&supply_final
-alter vgain dc = $&supply_final
-alter ibias dc = 5u
+alterparam supply_start = 1
+reset
 dc idet 0 3.6u 0.05u
 wrdata dc_g1.txt v(out) v(refsrc)
 

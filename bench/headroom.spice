@@ -3,11 +3,13 @@ SKIPT headroom of the X devices and their replicas
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 
 * Core connected as skipt_tia connects it, instantiated here so that its inner nets are probed
 * by the schematic's names, which signoff maps onto the extracted core
-Xcore vdd 0 ibias ref in in out out out rm skipt_core
+Xcore vdd 0 nb ref in in out out out rm skipt_core
 Xgain vdd 0 rm in 0 skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Idet in 0 dc 0
 
 .control

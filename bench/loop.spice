@@ -3,10 +3,12 @@ SKIPT loop stability
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 
 * Core with its three loops broken by injection sources
-Xcore vdd 0 ibias ref in xs out os fb rm skipt_core
+Xcore vdd 0 nb ref in xs out os fb rm skipt_core
 Xgain vdd 0 rm in 0 skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Idet in 0 dc 0
 
 * Transimpedance loop, OUT to FB

@@ -3,10 +3,12 @@ SKIPT loop stability in the 300 kOhm gain
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 
 * Core and gain network with the three loops broken by injection sources
-Xcore vdd 0 ibias ref in xs out os fb rm skipt_core
+Xcore vdd 0 nb ref in xs out os fb rm skipt_core
 Xgain vdd 0 rm in gain skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 
 * GAIN held high through the output resistance of a logic gate
 Vgain gaindrive 0 {vdd}

@@ -3,6 +3,7 @@ SKIPT input noise
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 .include ../spice/skipt_tia.spice
 
 Xtia vdd 0 ibias ref in out skipt_tia

@@ -3,6 +3,7 @@ SKIPT supply current by block
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 .include ../spice/skipt_tia.spice
 
 * Amplifier as the other testbenches run it
@@ -16,12 +17,14 @@ Vfollower vdd vdd_follower 0
 Vxstage vdd vdd_xstage 0
 Vzmirror vdd vdd_zmirror 0
 Vbuffer vdd vdd_buffer 0
+Vdac vdd vdd_dac 0
 Vbiasin vdd vdd_biasin 0
 Ibias2 vdd_biasin ibias2 5u
 Rbias2 vdd_biasin ibias2 10meg
-XBIAS vdd_bias 0 ibias2 pb pbt vcn ibuf skipt_bias
-XFOL vdd_follower 0 ibias2 pb pbt ref in2 t skipt_follower
-XXST vdd_xstage 0 ibias2 pb vcn vcp t in2 gp gn skipt_xstage
+XDAC vdd_dac 0 ibias2 nb2 in2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
+XBIAS vdd_bias 0 nb2 pb pbt vcn ibuf skipt_bias
+XFOL vdd_follower 0 nb2 pb pbt ref in2 t skipt_follower
+XXST vdd_xstage 0 nb2 pb vcn vcp t in2 gp gn skipt_xstage
 XZM vdd_zmirror 0 vcn vcp gp gn z skipt_zmirror
 XBUF vdd_buffer 0 ibuf z out2 out2 skipt_buffer
 XRF out2 in2 0 skipt_rf
@@ -44,7 +47,8 @@ let follower_ua = vfollower#branch*1e6
 let xstage_ua = vxstage#branch*1e6
 let zmirror_ua = vzmirror#branch*1e6
 let buffer_ua = vbuffer#branch*1e6
-let blocks_ua = ibias_ua + bias_ua + follower_ua + xstage_ua + zmirror_ua + buffer_ua
+let dac_ua = vdac#branch*1e6
+let blocks_ua = ibias_ua + bias_ua + follower_ua + xstage_ua + zmirror_ua + buffer_ua + dac_ua
 let total_ua = -vsupply#branch*1e6 - blocks_ua
 let rest_ua = total_ua - blocks_ua
 echo total_ua = $&total_ua
@@ -54,6 +58,7 @@ echo follower_ua = $&follower_ua
 echo xstage_ua = $&xstage_ua
 echo zmirror_ua = $&zmirror_ua
 echo buffer_ua = $&buffer_ua
+echo dac_ua = $&dac_ua
 echo rest_ua = $&rest_ua
 
 * Branches that carry most of the current

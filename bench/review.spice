@@ -3,10 +3,12 @@ SKIPT operating points of the design review
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 
 * Core with the follower loop opened at XS, the other loops closed
-Xcore vdd 0 ibias ref in xs out out out rm skipt_core
+Xcore vdd 0 nb ref in xs out out out rm skipt_core
 Xgain vdd 0 rm in 0 skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Idet in 0 dc 0
 Lxs in xs 1g
 Cxs xs xsac 1

@@ -3,6 +3,7 @@ SKIPT settling
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 .include ../spice/skipt_tia.spice
 
 * Tight tolerances, because the band is 0.1 % of the step

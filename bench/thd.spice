@@ -3,6 +3,7 @@ SKIPT distortion
 .include fixture.spice
 .include ../spice/skipt_core.spice
 .include ../spice/skipt_gain.spice
+.include ../spice/skipt_dac.spice
 .include ../spice/skipt_tia.spice
 
 * Tight tolerances keep the simulator's own distortion far below the figure

@@ -1,6 +1,7 @@
 """Integrated input-referred noise."""
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -71,11 +72,15 @@ def integrated_rms(frequency, density, band=(10.0, 100e3)) -> float:
 
 
 def measure(options) -> dict:
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", options.name):
+        raise MeasurementError(f"figure name {options.name!r} is not a plain word")
+    if not options.scale > 0:
+        raise MeasurementError(f"scale {options.scale:.6g} must be positive")
     wave = wavefile.read(options.file, [options.column], min_points=2)
     progress("noise", f"read {len(wave)} points of {options.column} from {wave.path}")
     rms = integrated_rms(wave.scale, wave.column(options.column), tuple(options.band))
     progress("noise", f"integrated from {options.band[0]:.6g} to {options.band[1]:.6g} Hz")
-    return {"in_rms_na": rms * 1e9}
+    return {options.name: rms * options.scale}
 
 
 def main(argv=None) -> int:
@@ -83,6 +88,8 @@ def main(argv=None) -> int:
     parser.add_argument("file", help="wrdata table of a .noise run with frequency as its scale")
     parser.add_argument("--column", default="inoise_spectrum", help="input-referred density in A/sqrt(Hz)")
     parser.add_argument("--band", type=float, nargs=2, default=[10.0, 100e3], metavar=("LOW", "HIGH"), help="Hz")
+    parser.add_argument("--name", default="in_rms_na", help="name of the printed figure")
+    parser.add_argument("--scale", type=float, default=1e9, help="factor on the rms, 1e9 for nA from a density in A")
     return run("noise", measure, parser.parse_args(argv))
 
 

@@ -22,9 +22,10 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "bench" / "fixture.spice"
 DECKS = ROOT / "bench" / "model"
 
-# The gain network is schematic until it is drawn into the core, and signoff's netlist for this
-# command holds only the core, so the decks include its schematic directly.
+# The gain network and the DAC are schematic until they are drawn into the core, and signoff's
+# netlist for this command holds only the core, so the decks include their schematics directly.
 GAIN = ROOT / "spice" / "skipt_gain.spice"
+DAC = ROOT / "spice" / "skipt_dac.spice"
 
 # Mid-scale photocurrent for every small-signal run. The ac testbench finds its lowest bandwidth
 # at varying levels over the corners, so one fixed level keeps the two sides comparable.
@@ -223,7 +224,7 @@ def fit_noise(noise_wave):
 def bench_figures(folder: Path, header: Path, netlist: Path, start: float) -> dict:
     """Simulate, fit and compare at the corner that signoff set."""
     fixture = fixture_values()
-    fields = {"fixture": FIXTURE, "header": header.resolve(), "netlist": netlist.resolve(), "gain": GAIN,
+    fields = {"fixture": FIXTURE, "header": header.resolve(), "netlist": netlist.resolve(), "gain": GAIN, "dac": DAC,
               "photocurrent": f"{PHOTOCURRENT_A:.6g}", "inductance": f"{BREAK_INDUCTANCE_H:.6g}",
               "capacitance": f"{BREAK_CAPACITANCE_F:.6g}"}
 

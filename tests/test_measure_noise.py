@@ -80,3 +80,20 @@ def test_command_line_band(write_table, capsys):
     assert noise.main([str(path), "--band", "1", "1e6"]) == 0
     name, value = capsys.readouterr().out.splitlines()[-1].split(" = ")
     assert name == "in_rms_na" and float(value) == pytest.approx(2e-3 * np.sqrt(1e6 - 1), rel=1e-5)
+
+
+def test_command_line_name_and_scale(write_table, capsys):
+    frequency = decades()
+    path = write_table(["frequency", "relative"], frequency, np.full_like(frequency, 3e-8))
+    assert noise.main([str(path), "--column", "relative", "--name", "dac_noise_ppm", "--scale", "1e6"]) == 0
+    name, value = capsys.readouterr().out.splitlines()[-1].split(" = ")
+    assert name == "dac_noise_ppm" and float(value) == pytest.approx(3e-2 * np.sqrt(100e3 - 10), rel=1e-5)
+
+
+@pytest.mark.parametrize("arguments", [["--name", "dac noise"], ["--name", "9lives"], ["--scale", "0"], ["--scale=-1e9"]])
+def test_bad_name_or_scale_fails(write_table, capsys, arguments):
+    frequency = decades()
+    path = write_table(["frequency", "inoise_spectrum"], frequency, np.full_like(frequency, 2e-12))
+    assert noise.main([str(path), *arguments]) == 1
+    captured = capsys.readouterr()
+    assert " = " not in captured.out and captured.err.startswith("error: noise:")

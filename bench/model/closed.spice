@@ -6,10 +6,12 @@ SKIPT model bench, closed amplifier
 .include ${header}
 .include ${netlist}
 .include ${gain}
+.include ${dac}
 
 * Core closed as the amplifier, with Rf's current read at FB
-Xcore vdd 0 ibias ref in in out out fb rm skipt_core
+Xcore vdd 0 nb ref in in out out fb rm skipt_core
 Xgain vdd 0 rm in 0 skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Vrf fb out dc 0
 Idet in 0 dc 0 ac 1
 

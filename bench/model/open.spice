@@ -5,12 +5,14 @@ SKIPT model bench, transimpedance loop opened at FB
 .include ${header}
 .include ${netlist}
 .include ${gain}
+.include ${dac}
 
 * Loop closed at DC through a large inductor and FB held at AC ground
 * The inductor and the capacitor resonate far below the sweep, and the bench subtracts the
 * inductor's own current from the one measured under FB.
-Xcore vdd 0 ibias ref in in out out fb rm skipt_core
+Xcore vdd 0 nb ref in in out out fb rm skipt_core
 Xgain vdd 0 rm in 0 skipt_gain
+Xdac vdd 0 ibias nb in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 skipt_dac
 Lbreak out fb ${inductance}
 Cground fb ground ${capacitance}
 Vground ground 0 dc 0
