@@ -227,3 +227,98 @@ The buffer's standby (C5) is now set by the drop of a translinear loop across a 
      - minor
      - The loop testbench takes every margin at ten photocurrents up to 25 uA, where the PMOS output sources most, and prints the lowest. A sinking steady state does not occur, because OUT never sits below the reference.
      - pm_buffer and pm rows
+
+Review of the modes
+-------------------
+
+The plan for the second gain, the ambient DAC and the control logic was reviewed before they were built, by reviewers who got the specification, the plan and the locked rows and worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Shown by
+   * - M1
+     - Every DAC unit copies the relative noise of its reference, so at full code an undegenerated 20 um2 bias diode would add 10 to 19 nA at the input.
+     - serious
+     - Every device from the IBIAS pin to the units is degenerated except the core's own bias diode XM0. A pin resistor lifts the IBIAS pin 0.65 V above it, so the DAC's copy of the diode carries 0.65 V in its source. The DAC alone reads 0.95 to 1.08 nA at the tt and slow corners, of which XM0's flicker is 0.75 nA, and the input noise with the DAC at full code reads 1.54 to 1.65 nA on the extracted core, so the project's 1.5 nA row is missed. The design notes record three attempts. XM0 at four times its area with a capacitor across the pin resistor gives 1.48 nA at tt, but XM0 is in the drawn core, so noise_dac stands in signoff/pending.
+     - noise_dac row at tt, ss_n20C_1v62 and ss_085C_1v62; dac_noise testbench
+   * - M2
+     - In G1 the Z node's error current flows through 300 kOhm, so G0's -0.13 % and 0.10 % at ss_085C_1v62 become -1.3 % and 1.0 %.
+     - serious
+     - Not repaired. Three attempts at more replica and cascode headroom (design notes) each cost follower margin that the extracted core does not have. The Z transresistance up to OUT = 1.40 V reads 1.2 MOhm at ss_085C_1v62 and 3.2 MOhm at ss_n20C_1v62 on the extracted core against 35 MOhm, and zt_top stands in signoff/pending. The G1 rows still hold at the five corners (gain_g1 -0.66 % and inl_g1 0.42 % at ss_085C_1v62), but the fast crossing with high passives misses (-2.00 % and 1.68 %), which signoff/pending lists as crossing_g1_line.
+     - gain_g1 row (modes), inl_g1, monotonic_g1 and zt_top rows (dc_g1) at every corner; make crossings
+   * - M3
+     - pm_mismatch has 0.3 deg left at ff_085C_1v98 and loses about 0.45 deg for each pF at IN, so the DAC and gain network must stay under 0.4 pF.
+     - serious
+     - Rf_b is 0.35 um wide, the G0 switch 40 by 0.15 um, and each DAC unit meets IN through a 0.42 by 0.15 um NMOS switch behind its cascode. On the schematic the gain network gives 95 to 105 fF at IN and the DAC 6 to 7 fF off and 128 to 160 fF at full code. Every loop row and pm_mismatch run with both blocks in the netlist. The extracted figure waits for the two blocks to be drawn into the core.
+     - pm and pm_mismatch rows at every corner; dac testbench (c_in_off_ff, c_in_full_ff)
+   * - M4
+     - An SDO that changes only on falling SCLK edges gives bit 14 where the host samples bit 15, and the error flag never shows.
+     - serious
+     - Bit 15 leaves the register through a gate on CSN from CSN's falling edge, and bits 14 to 0 follow on falling edges 1 to 15. The logic testbench's reference model is written from the protocol and reads the error flag after malformed frames. Its delay against half an SCLK period at the slow library corner waits for the stock flow, whose rows stand in signoff/pending.
+     - logic testbench (checks, failures); readback_errors row of the modes testbench at every corner
+   * - M5
+     - The flip-flops power up at random, so an early RSTN release would start half the parts with the DAC on and OUT below REF.
+     - serious
+     - RSTN must stay low until the supply is in range. The startup testbench runs the whole circuit with the logic and holds RSTN low through the supply ramp, and the reset testbench shows every output known after reset with every other input unknown.
+     - startup row at every corner; reset testbench (bits_checked, unknowns)
+
+Review of the built modes
+-------------------------
+
+The modes as built differ from the plan in four ways: the pin resistor that lifts the IBIAS pin above the core's undegenerated bias diode, a G0 switch of W/L 267, the Z node left unrepaired, and one threshold in the logic's input bridge. One reviewer who got only the specification, the plan, its review and these changes worked their cases by hand, without simulation. The table gives each finding with what has been run for it since. A finding whose run is not made yet stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Shown by
+   * - N1
+     - The IBIAS pin now sits 0.65 V above the core's bias diode, 1.2 to 1.4 V at the cold slow corner with high resistors, which leaves 0.24 to 0.42 V for the external 5 uA source at 1.62 V. A cascoded PMOS source needs about 0.3 to 0.45 V there, and the core's bias and the DAC's full scale would fall together.
+     - serious
+     - The dac testbench reads the pin at 1.24 V at tt_027C_1v80, and the README gives the pin's voltage and the compliance the source must have. The testbenches feed the pin from an ideal source with 10 MOhm, so no run yet shows a kit PMOS source at ss_n20C_1v62 with high resistors.
+     - open: review_n1_ibias_compliance in signoff/pending
+   * - N2
+     - The noise row with the DAC at full code cannot close while the core's bias diode XM0 stays at 20 um2, because the copy divides its flicker only by its 0.65 V drop.
+     - serious
+     - As M1. XM0 at four times the area gives 1.48 nA at tt in a development run, and it changes when the DAC is drawn into the core.
+     - noise_dac row, in signoff/pending
+   * - N3
+     - The DAC's current is 5.1 times the pin current, so the external bias source's own relative noise reaches IN unchanged at full code. The testbenches' source is ideal, so no run shows it.
+     - serious
+     - The noise with the DAC on depends on the IBIAS source. A source that adds under 0.1 nA at full code must stay under 20 pA rms from 10 Hz to 100 kHz. No run with a kit source is made yet.
+     - open: review_n3_ibias_noise in signoff/pending
+   * - N4
+     - One frame that sets G1 and enables the DAC together, with 20 uA of ambient, opens the G0 switch within nanoseconds while the DAC's gate line needs an estimated 1 to 4 us to come down from VDD, so OUT runs to the rail and X leaves its reference.
+     - serious
+     - The README tells you to enable the DAC in a frame of its own before you select G1 with more than 2.5 uA of ambient. The modes testbench does not run this frame yet, and the DAC's start time is not measured.
+     - open: review_n4_enable_with_gain in signoff/pending
+   * - N5
+     - When DACEN falls, the copy's drain and source are pulled to VSS while its gate stays on the IBIAS pin, and its inversion charge may pull the pin towards NB and starve the core's bias for a fraction of a microsecond.
+     - serious
+     - Not run yet. A frame that disables the DAC at full code, with the lowest NB and OUT's settling printed, would show it.
+     - open: review_n5_dac_disable in signoff/pending
+   * - N6
+     - The reference sources' drain voltage is a PMOS VSG less an NMOS VGS, so a skewed process may push them or the copy out of saturation at 1.62 V.
+     - serious
+     - The dac testbench at the skewed corners (sf and fs at -20 and 85 C, 1.62 V, low and high passives, a development configuration that adds these eight corners to signoff/skipt.toml) gives full scale within -1.52 to 0.30 %, DNL at most 0.085 LSB and the least step at least 0.915 LSB.
+     - dac testbench at the eight skewed corners
+   * - N7
+     - A part with +3 sigma of G1 dark offset at ss_085C_1v62 reaches OUT = 1.47 V at 2.5 uA, above the 1.40 V where the Z transresistance is already short, so its G1 line would miss.
+     - minor
+     - As M2. The dark offset in G1 is taken out by the DAC (about three codes) before the G1 range is used. No mismatch run of the G1 sweep is made yet.
+     - zt_top row, in signoff/pending
+   * - N8
+     - The loop through the DAC's gate line follower may have 30 to 45 deg rather than the 58 deg its comment claims, and the off units' gates load G differently at each code.
+     - minor
+     - Not run yet. In the dac testbench the stepped codes 128 and 255 land within 0.005 % of their cold operating points at every corner, which shows the loop settles within each 1 us step but not its margin.
+     - open: review_n8_dac_gate_loop in signoff/pending

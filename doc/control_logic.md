@@ -80,13 +80,12 @@ abridge_out [d_sdo d_gain d_dacen d_therm14 ... d_bin0] [sdo gain dacen therm14 
 
 Give the input bridge one threshold (in_low equal to in_high). With a band between them, every input edge passes through x, and Icarus takes both 0 to x and x to 1 as rising edges, so each frame counts 32 edges and is refused. The compiled wrapper carries a timescale line, without which every output stays at 0 V and nothing reports an error.
 
-`make cosim` (bench/logic/cosim.py) runs the compiled logic in ngspice with each input driven by a PWL source with 2 ns edges through 200 Ohm into 20 fF. It writes 0x03A5, then 0x015A, then a 15-bit frame, then 0x0000, and compares the outputs and the readback words with the frame table. It prints cosim_output_errors, cosim_readback_errors and cosim_output_changes and exits non-zero on any error or when no output moved.
+The modes testbench (bench/modes.spice) runs the compiled logic in ngspice inside the whole circuit through bench/control.spice. Its host, bench/modes_host.spice, is typed out by bench/modes_host.py (`make bench/modes_host.spice`): each input is a PWL source with 2 ns edges through 200 Ohm into 20 fF, RSTN is released at 1 us, and SCLK runs at 10 MHz. The deck samples SDO at every rising SCLK edge and every control line after each frame is applied, compares them with what the serial protocol gives, and prints readback_bits, readback_errors, line_checks and line_errors.
 
-| frame | read back | gain | dacen | therm[14:0] | bin[3:0] |
-|---|---|---|---|---|---|
-| 0x03A5 | 0x0000 | 1 | 1 | 000001111111111 | 0101 |
-| 0x015A | 0x03A5 | 0 | 1 | 000000000011111 | 1010 |
-| 15 bits | 0x00AD (15 bits) | 0 | 1 | 000000000011111 | 1010 |
-| 0x0000 | 0x815A | 0 | 0 | 000000000000000 | 0000 |
-
-The output lines that change cross VDD/2 together, 1.6 to 1.8 ns after CSN does.
+| CSN falls at | frame | read back | what it does |
+|---|---|---|---|
+| 2 us | 0x0200 | 0x0000 | second gain (300 kOhm) |
+| 34 us | 0x0000 | 0x0200 | back to 30 kOhm |
+| 54 us | 0x01C8 | 0x0000 | DAC on at code 200 |
+| 66 us | 0x00E4, 15 bits | 0x01C8 (first 15 bits) | refused, sets the error flag |
+| 68 us | 0x01C8 | 0x81C8 | applied again, reads the error flag and clears it |

@@ -10,7 +10,7 @@ SKIPT turns the photocurrent of a wrist PPG or SpO2 photodiode into a voltage fo
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| IBIAS | input | 5 uA into the pin |
+| IBIAS | input | 5 uA into the pin, which sits 0.65 V above the core's bias diode (1.24 V at tt_027C_1v80) |
 | REF | input | Y terminal, 0.5 V through 1 kOhm |
 | IN | input | X terminal, detector cathode |
 | XS | input | follower sense, tie to IN at the detector |

@@ -212,7 +212,7 @@ The capacitance plot (`make plots`, extracted core at 12.5 uA) showed the respon
 
 ## Serial clock edges counted twice in ngspice
 
-With the input adc_bridge at in_low 0.3 VDD and in_high 0.7 VDD, the control logic inside ngspice (the deck of `make cosim`) refused every frame, and each readback word held only the error flag (0x8000). An input between the two thresholds is x in the digital domain, and Icarus takes both 0 to x and x to 1 as rising edges, so each SCLK edge was counted twice and every frame came to 32 edges. The input bridge now has one threshold, in_low and in_high both at VDD/2, and the four frames of `make cosim` read back and set the outputs as the frame table gives.
+With the input adc_bridge at in_low 0.3 VDD and in_high 0.7 VDD, the control logic inside ngspice refused every frame, and each readback word held only the error flag (0x8000). An input between the two thresholds is x in the digital domain, and Icarus takes both 0 to x and x to 1 as rising edges, so each SCLK edge was counted twice and every frame came to 32 edges. The input bridge (bench/control.spice) now has one threshold, in_low and in_high both at VDD/2, and every frame of the modes testbench reads back and sets the outputs as the frame table gives.
 
 ## Second gain
 
@@ -264,3 +264,34 @@ Three repairs were tried on the schematic. Each Zt figure comes from the G1 swee
 In the third attempt Z sits 80 to 130 mV below OUT from dark to full scale, and the lower VCN keeps the NMOS replica and its cascode saturated at the bottom. The follower margin falls for two reasons. The N pair now works only from a higher OUT, so the buffer's transconductance dips between about 0.6 and 0.9 V, and the lower VCN takes drain voltage from the NMOS X device (VCN alone costs 0.45 deg of follower margin and 0.3 deg of transimpedance margin). Milder ratios with 5 um P units and the N tail doubled reach only 26 MOhm at ss_085C_1v62 and still lose 0.9 deg of follower margin (58.03 deg at 9 uA in a finer level sweep). A longer Rz buys transimpedance margin without costing follower margin (61.18 deg and 58.90 deg at 9 kOhm), but nothing tried buys follower margin back: PMOS bypass capacitors 6 or 10 um wide instead of 8 um read 58.11 and 58.65 deg.
 
 The core is therefore kept as it was, and the Z node's transresistance at the top of the swing stays short of 35 MOhm at the slow corners. The G1 rows still hold at the five corners, but not at the fast crossing with high passives. A repair needs a downward step of Z against OUT of about 110 mV that keeps the buffer's transconductance through its hand-over, together with follower margin found elsewhere, which the poles at T and at the gate nodes only give for more current than the budget leaves.
+
+## Ambient DAC reference and its noise
+
+The DAC (spice/skipt_dac.spice) takes its reference from the IBIAS pin. A chain of four 32.5 kOhm segments of res_high_po lifts the pin 0.65 V above the core's bias diode (XM0 in skipt_bias, whose gate and drain are NB), and a copy of eight XM0 units with two of those segments in parallel in its source carries 40 uA. The copy therefore sees the same drop in its source as the pin does and is eight times the pin current at any resistor corner. The 40 uA runs in 25 PMOS sources, each of the units' size with 0.3 V on its source resistor, and their gate line G is held by an NMOS follower from the copy's drain. The chain sits in skipt_dac, between the product's IBIAS pin and the core's, so the drawn core was not changed.
+
+The figures below come from `signoff sim signoff/skipt.toml dac dac_noise --corner CORNER --samples 0` at the five corners, with the DAC on its schematic and a copy of XM0 as the bias diode.
+
+| corner | full scale (uA) | error against 255 IBIAS/50 (%) | DNL (LSB) | least step (LSB) | leakage off (nA) | reference on (uA) | capacitance at IN, off and full code (fF) |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 25.75 | -0.15 | 0.029 | 0.972 | 0.047 | 52.8 | 6.5, 139 |
+| ss_n20C_1v62 | 25.41 | -0.91 | 0.046 | 0.969 | 0.034 | 51.0 | 7.0, 160 |
+| ss_085C_1v62 | 25.55 | -0.41 | 0.031 | 0.969 | 0.124 | 51.9 | 7.1, 159 |
+| ff_n20C_1v98 | 25.97 | 0.18 | 0.045 | 0.966 | 0.053 | 53.8 | 5.8, 128 |
+| ff_085C_1v98 | 26.11 | 0.64 | 0.042 | 0.958 | 0.138 | 54.3 | 5.9, 130 |
+
+The current noise of the DAC at full code, 10 Hz to 100 kHz, reads 1.08 nA at tt_027C_1v80, 0.95 nA at ss_n20C_1v62 and 1.03 nA at ss_085C_1v62 (dac_noise), against the 0.9 nA that the noise row leaves above the amplifier's own 1.24 nA. The noise testbench with the DAC at full code taking 25.5 uA of ambient (noise_dac, extracted core) reads 1.65, 1.54 and 1.55 nA at the same corners, so the project's 1.5 nA row is missed. Per device at tt (a development copy of dac_noise that prints the integrated contributions), the bias diode gives 0.75 nA, mostly flicker, the four pin resistor segments 0.52 nA together, the eight copy devices 0.27 nA and the copy's source resistors 0.19 nA. The 15 units' own resistors give 0.08 nA each.
+
+Every unit copies the relative noise of the copy, and the copy turns the noise voltage of the bias diode and of the pin resistor into current through its 16 kOhm source resistor. Both terms therefore fall only with a larger drop (0.65 V, which the copy's drain and the follower leave no room to raise at ss_n20C_1v62) or with a quieter diode. Three changes were tried in the development copy of dac_noise at tt_027C_1v80.
+
+| attempt | DAC noise (nA) | input noise, root sum with 1.24 nA (nA) | result |
+|---|---|---|---|
+| none (kept) | 1.086 | 1.65 (noise_dac) | |
+| 1: 20 pF across the pin resistor chain | 1.037 | 1.62 | the resistor noise falls only above about 60 kHz, and the diode's flicker stays |
+| 2: bias diode at four times the area and the same W/L (two series pairs of 20 by 1 um in parallel) | 0.878 | 1.52 | |
+| 3: both | 0.816 | 1.48 | meets at tt_027C_1v80 by 0.02 nA, the slow corners not run, and the diode is the core's XM0 |
+
+The diode that sets the floor is XM0 in the drawn core, and the core's mirrors on NB were sized against it, so its area changes only when the DAC is drawn into the core and every row is judged there again. Until then the design is kept as it is and noise_dac stays in signoff/pending with 1.65 nA at tt_027C_1v80.
+
+## Operating point of the off DAC
+
+With the DAC in the netlist and DACEN low, the G1 sweep (dc_g1, which runs at reltol 1e-6 and vntol 1e-9) failed Newton, gmin stepping and source stepping at most of its points and fell back to a transient operating point at each, so one corner took over 30 minutes and the tt sweep came out wrong (gain error -105 %). With DACEN low every unit's source and cascode are off, so the nodes between them are held only by leakage, and the copy's source sat behind the open enable switch. XMSD now holds the copy's source at VSS while the DAC is off, and dc_g1 adds a 1 TOhm shunt at every node (rshunt). The sweep then takes 3.7 minutes at tt_027C_1v80 and reads a Z transresistance of 104.1 MOhm, against 105.2 MOhm without the DAC in a development copy of the deck. The looser testbenches converge without the shunt.
