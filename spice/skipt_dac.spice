@@ -2,14 +2,14 @@
 
 * local inverter
 .subckt skipt_dac_inv VDD VSS A Y
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, minimum-length inverters leak 37 nA each at ff_085C_1v98
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for leakage at ff_085C_1v98
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage
 .ends skipt_dac_inv
 
 * degenerated 1.6 uA source
 .subckt skipt_dac_source VDD VSS G D
 XR VDD S VSS sky130_fd_pr__res_high_po w=0.35 l=187 $ 187 kOhm, 0.3 V at 1.6 uA
-XP D G S VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2, 0.9 mV of VT sigma against 0.34 V
+XP D G S VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for matching, its VT spread against 0.3 V of degeneration
 .ends skipt_dac_source
 
 * source of a quarter unit, four halves of skipt_dac_source in series
@@ -43,8 +43,8 @@ XS IN TS DC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 * off-state levels
 * An off unit's inner nodes would sit between off devices, which left the tightly toleranced
 * testbenches to fall back on transient operating points.
-XPU DU T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, its leakage is a thousandth of the unit's error budget
-XPD DC TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, on the inner side of the series switch
+XPU DU T VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, holds DU at VDD while the unit is off
+XPD DC TB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, holds DC at VSS while the unit is off, behind the series switch
 .ends skipt_dac_switch
 
 * thermometer unit
@@ -89,7 +89,7 @@ XMC7 D IBIAS S S sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.5
 XMC8 D IBIAS S S sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ XM0 unit 8 of 8
 XRC1 S SE VSS sky130_fd_pr__res_high_po w=0.69 l=67.8 $ two segments of the pin resistor in parallel
 XRC2 S SE VSS sky130_fd_pr__res_high_po w=0.69 l=67.8 $ 2 of 2
-XMEN SE EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 50 Ohm, 0.3 % of XRC1 and XRC2
+XMEN SE EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and short, its on-resistance adds to XRC1 and XRC2
 
 * PMOS reference, 25 sources at 40 uA
 XREF1 VDD VSS G D skipt_dac_source
@@ -121,10 +121,10 @@ XREF25 VDD VSS G D skipt_dac_source
 * gate line follower
 * The copy's drain must sit above the 0.65 V on its resistor, while G sits one PMOS VSG below
 * VDD less 0.3 V, near 0.11 V at ss_n20C_1v62. The follower holds G one NMOS VGS below D.
-XMF VDD D G G sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dense for a large VGS, own deep n-well so it holds at 85 C
+XMF VDD D G G sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dense for a large VGS, body on its source in its own deep n-well
 XBSRC1 VDD VSS G BN skipt_dac_source
 XMBN BN BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sink diode at 1.6 uA
-XMSK1 G BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.6 uA puts the G pole above the loop crossover, unit 1 of 6
+XMSK1 G BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.6 uA in all at G, unit 1 of 6
 XMSK2 G BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of 6
 XMSK3 G BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 6
 XMSK4 G BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 4 of 6

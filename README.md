@@ -80,7 +80,7 @@ In G1 the gain is 300 kOhm over 0 to 2.5 uA of uncancelled photocurrent. A code 
 
 Every row of the base amplifier is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core with the specification's 20 pF detector. Every loop keeps 55 deg at every corner only from 20 to 25 pF of detector capacitance, and 45 deg from 15 to 50 pF (datasheet, Detector capacitance). The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
 
-The figures in the two tables below were taken before the second gain and the DAC joined the netlist. With them in it (`signoff sim signoff/skipt.toml loop dc step ac noise idd offset startup settle headroom thd --samples 0` at the five corners, extracted core), every row is still met at the corners where it is judged, and the closest are pm_follower at 55.1 deg and pm at 58.8 deg at ff_085C_1v98, idd at 195.4 uA and noise at 1.24 nA at tt_027C_1v80, and x_pmos_headroom at 103.5 mV at ss_085C_1v62. The supply current fell 2.3 uA because the IBIAS pin now sits 0.65 V higher, so the testbench source's 10 MOhm takes less of the bias current. The mismatch rows are judged again by `signoff run signoff/skipt.toml`.
+The figures in the two tables below were taken before the second gain and the DAC joined the netlist. With them in it (`signoff run signoff/skipt.toml` from `.ci/run` on a clean clone, extracted core), every row of the specification's table is still met where it is judged, and the closest are pm_follower at 55.1 deg and pm at 58.8 deg at ff_085C_1v98, idd at 195.4 uA and noise at 1.24 nA at tt_027C_1v80, and an offset of 8.6 mV (3 sigma). The supply current fell 2.3 uA because the IBIAS pin now sits 0.65 V higher, so the testbench source's 10 MOhm takes less of the bias current. Of the project's mismatch rows, pm_mismatch reads 55.9 deg (ff_085C_1v98 sample 6) and pm_buffer_mismatch 63.8 deg (ss_n20C_1v62 sample 18), both met, while idd_mismatch reads 213.1 uA and pm_follower_mismatch 51.0 deg (ff_085C_1v98 sample 5), both still missed.
 
 | row | limit | schematic, worst | extracted, worst | extracted, range | model, worst |
 |---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The supply current by block is printed by the power testbench and tabled in the 
 
 ### Modes
 
-The rows of the modes come from `signoff sim signoff/skipt.toml modes loop_g1 dc_g1 dac noise_dac --samples 0` at the five corners, on the extracted core with skipt_gain and skipt_dac on their schematics, which are not drawn yet. The tt_027C_1v80 figures of dc_g1 come from a rerun after the sweep was made to converge (design notes, Operating point of the off DAC), and the noise_dac figures from a run at the tt and slow corners before the DAC's off-state pull devices were added. The DAC's DNL and least step over 30 fixed-seed samples at tt are judged in `signoff run signoff/skipt.toml` only.
+The rows of the modes come from `signoff run signoff/skipt.toml` as `.ci/run` ran it on a clean clone, on the extracted core with skipt_gain and skipt_dac on their schematics, which are not drawn yet. The DAC's DNL and least step are the worst of 30 fixed-seed samples at tt_027C_1v80, and noise_dac is judged at the tt and slow corners.
 
 | row | limit | worst | range over the corners |
 |---|---|---|---|
@@ -152,11 +152,13 @@ The rows of the modes come from `signoff sim signoff/skipt.toml modes loop_g1 dc
 | Z transresistance up to OUT = 1.40 V (zt_top) | at least 35 MOhm | 1.17 MOhm, ss_085C_1v62, missed | 1.17 to 118 MOhm |
 | input noise with the DAC at full code (noise_dac) | at most 1.5 nA rms | 1.65 nA, tt_027C_1v80, missed | 1.54 to 1.65 nA (tt and slow corners) |
 | DAC full scale (dac_full_scale) | -5 to 5 % | -0.91 %, ss_n20C_1v62 | -0.91 to 0.64 % |
-| DAC least step, nominal (dac_monotonic_corners) | at least 0 LSB | 0.958 LSB, ff_085C_1v98 | 0.958 to 0.979 LSB |
-| DAC current into IN with DACEN low (dac_leakage) | at most 1 nA | 0.14 nA, ff_085C_1v98 | 0.034 to 0.14 nA |
-| DAC supply current with DACEN low (dac_off_supply) | at most 10 nA | 0.68 nA, ff_085C_1v98 | 0.19 to 0.68 nA |
+| DAC DNL in every one of 30 samples (dac_dnl) | at most 0.5 LSB | 0.27 LSB, tt_027C_1v80 sample 22 | 0.092 to 0.27 LSB |
+| DAC least step in every one of 30 samples (dac_monotonic) | at least 0 LSB | 0.73 LSB, tt_027C_1v80 sample 22 | 0.73 to 0.96 LSB |
+| DAC least step, nominal (dac_monotonic_corners) | at least 0 LSB | 0.957 LSB, ff_085C_1v98 | 0.957 to 0.979 LSB |
+| DAC current into IN with DACEN low (dac_leakage) | at most 1 nA | 0.11 nA, ss_085C_1v62 | 0.041 to 0.11 nA |
+| DAC supply current with DACEN low (dac_off_supply) | at most 10 nA | 0.71 nA, ff_085C_1v98 | 0.20 to 0.71 nA |
 
-The DAC testbench also prints its capacitance at IN (6 to 7 fF off, 128 to 160 fF at full code) and the IBIAS pin's voltage (1.24 V at tt_027C_1v80). At the eight skewed corners (sf and fs, -20 and 85 C, 1.62 V, low and high passives) its full scale stays within -1.52 to 0.30 % and its DNL under 0.085 LSB. The modes testbench takes 3 minutes a corner on one thread. The missed rows and the review's open findings stand in signoff/pending, and the design notes record the attempts.
+The DAC testbench also prints its capacitance at IN (6 to 7 fF off, 128 to 160 fF at full code) and the IBIAS pin's voltage (1.24 V at tt_027C_1v80). At the eight skewed corners (sf and fs, -20 and 85 C, 1.62 V, low and high passives, in a development configuration before the off-state pull devices were added) its full scale stays within -1.52 to 0.30 % and its DNL under 0.085 LSB. The modes testbench takes 3 minutes a corner on one thread. The missed rows and the review's open findings stand in signoff/pending, and the design notes record the attempts.
 
 ## Drawn core
 
@@ -193,7 +195,7 @@ Run the tests, as CI does (pytest on the measurement scripts, then `signoff run`
 make test
 ```
 
-`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). Three more targets run outside CI for the datasheet: `make ppg` (the model's 60 s PPG records at the five corners, about a minute), `make offset200` (200 offset samples at tt, about 6 minutes) and `make plots` (the datasheet's curves, about 10 minutes). CI runs `.ci/run`, which builds a virtual environment under build/venv from requirements.txt and then runs `make test`.
+`make sim BENCH=loop CORNER=ss_n20C_1v62` runs one testbench at one corner. Every run goes through signoff, which supplies the kit's models for the corner and the blocks, so the testbenches name no kit path. `make review` prints the operating figures above, and `make crossings` runs the crossings on the extracted core (outside CI, about 20 minutes on 8 cores). Three more targets run outside CI for the datasheet: `make ppg` (the model's 60 s PPG records at the five corners, about a minute), `make offset200` (200 offset samples at tt, about 6 minutes) and `make plots` (the datasheet's curves, about 10 minutes). CI runs `.ci/run`, which installs Icarus Verilog where it is missing, builds a virtual environment under build/venv from requirements.txt and then runs `make test`. On a clean clone with 8 cores it took 78 minutes, most of it in the 95 loop runs of the mismatch rows, each of which now carries the DAC.
 
 | testbench | prints |
 |---|---|
