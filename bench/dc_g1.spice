@@ -7,8 +7,7 @@ SKIPT dc transfer in the 300 kOhm gain
 
 * Tight tolerances, because the X current is read as the small difference of larger ones
 * A shunt of 1 TOhm at every node gives the off DAC's inner nodes, which sit between off
-* devices, a path to ground. Without it the sweep fell back to a transient operating point at
-* most points and took half an hour.
+* devices, a path to ground at these tolerances.
 .options reltol=1e-6 abstol=1e-14 vntol=1e-9 rshunt=1e12
 
 * Power up from zero for the dark check
