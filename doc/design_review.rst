@@ -271,7 +271,7 @@ The plan for the second gain, the ambient DAC and the control logic was reviewed
 Review of the built modes
 -------------------------
 
-The modes as built differ from the plan in four ways: the pin resistor that lifts the IBIAS pin above the core's undegenerated bias diode, a G0 switch of W/L 267, the Z node left unrepaired, and one threshold in the logic's input bridge. One reviewer who got only the specification, the plan, its review and these changes worked their cases by hand, without simulation. The table gives each finding with what has been run for it since. A finding whose run is not made yet stands in signoff/pending.
+The modes as built differ from the plan in four ways: the pin resistor that lifts the IBIAS pin above the core's undegenerated bias diode, a G0 switch of W/L 267, the Z node left unrepaired, and one threshold in the logic's input bridge. One reviewer who got only the specification, the plan, its review and these changes worked their cases by hand, without simulation. The table gives each finding with what has been run for it since. A finding whose run is not made yet, or whose case fails, stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +298,9 @@ The modes as built differ from the plan in four ways: the pin resistor that lift
      - The noise with the DAC on depends on the IBIAS source. A source that adds under 0.1 nA at full code must stay under 20 pA rms from 10 Hz to 100 kHz. No run with a kit source is made yet.
      - open: review_n3_ibias_noise in signoff/pending
    * - N4
-     - One frame that sets G1 and enables the DAC together, with 20 uA of ambient, opens the G0 switch within nanoseconds while the DAC's gate line needs an estimated 1 to 4 us to come down from VDD, so OUT runs to the rail and X leaves its reference.
+     - One frame that sets G1 and enables the DAC together, with 20 uA of ambient, opens the G0 switch on CSN's rising edge while the DAC still needs microseconds to start, so OUT runs above the 1.25 V end of the range until the DAC has started.
      - serious
-     - The README tells you to enable the DAC in a frame of its own before you select G1 with more than 2.5 uA of ambient. The modes testbench does not run this frame yet, and the DAC's start time is not measured.
+     - The README says that a frame that enables the DAC and raises the gain together drives OUT above the range until the DAC has started, so enable the DAC in an earlier frame. The modes testbench does not run the combined frame.
      - open: review_n4_enable_with_gain in signoff/pending
    * - N5
      - When DACEN falls, the copy's drain and source are pulled to VSS while its gate stays on the IBIAS pin, and its inversion charge may pull the pin towards NB and starve the core's bias for a fraction of a microsecond.
@@ -318,7 +318,7 @@ The modes as built differ from the plan in four ways: the pin resistor that lift
      - As M2. The dark offset in G1 is taken out by the DAC (about three codes) before the G1 range is used. No mismatch run of the G1 sweep is made yet.
      - zt_top row, in signoff/pending
    * - N8
-     - The loop through the DAC's gate line follower may have 30 to 45 deg rather than the 58 deg its comment claims, and the off units' gates load G differently at each code.
+     - The loop through the DAC's gate line follower, from D through XMF to G and the reference sources back to D, may miss 55 deg, and the off units' gates load G differently at each code.
      - minor
-     - Not run yet. In the dac testbench the stepped codes 128 and 255 land within 0.005 % of their cold operating points at every corner, which shows the loop settles within each 1 us step but not its margin.
+     - None yet: the case fails at the fast corners with the DAC at full code. The dac testbench's stepped codes 128 and 255 still land within 0.005 % of their cold operating points at every corner.
      - open: review_n8_dac_gate_loop in signoff/pending

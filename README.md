@@ -35,7 +35,7 @@ Each block is one SPICE subcircuit in `spice/`, with the reason for each device 
 | REF | Y terminal, 0.5 V through 1 kOhm |
 | IN | X terminal, detector cathode |
 | XS | follower sense, tied to IN |
-| OUT | output, 10 pF and 20 kOhm to the reference |
+| OUT | output, 10 pF and 20 kOhm to the reference source, not to REF |
 | OS | buffer sense, tied to OUT |
 | FB | top of Rf, tied to OUT |
 
@@ -72,13 +72,13 @@ Two modes go beyond the base amplifier, and a small serial control sets both. Th
 | 8 | dac_en | 0 | powers the DAC and its reference |
 | 7 to 0 | code | 0 | ambient current, IBIAS/50 (0.1 uA) a step, 25.5 uA at 255 |
 
-To write a frame, pull CSN low with SCLK low, put bit 15 on SDI, and clock the 16 bits MSB first on rising SCLK edges. Raise CSN after the sixteenth falling edge. The frame is applied on CSN's rising edge, and only when exactly 16 rising edges came and bits 15 to 10 are 0. Any other frame leaves the register as it was and sets the error flag, which the next valid frame clears. For example, 0x01C8 turns the DAC on at code 200 (20 uA) in the 30 kOhm gain, and 0x0200 selects 300 kOhm with the DAC off. Gain and code change on the same edge, so one frame can raise the gain and set the code without OUT passing through overrange. While you write a frame, SDO shifts out the register as it stood when CSN fell, with the error flag as bit 15.
+To write a frame, pull CSN low with SCLK low, put bit 15 on SDI, and clock the 16 bits MSB first on rising SCLK edges. Raise CSN after the sixteenth falling edge. The frame is applied on CSN's rising edge, and only when exactly 16 rising edges came and bits 15 to 10 are 0. Any other frame leaves the register as it was and sets the error flag, which the next valid frame clears. For example, 0x01C8 turns the DAC on at code 200 (20 uA) in the 30 kOhm gain, and 0x0200 selects 300 kOhm with the DAC off. Gain and code change on the same edge, so with the DAC already on, one frame can raise the gain and set the code without OUT passing through overrange. A frame that enables the DAC and raises the gain together drives OUT above the range until the DAC has started, so enable the DAC in an earlier frame. While you write a frame, SDO shifts out the register as it stood when CSN fell, with the error flag as bit 15.
 
 In G1 the gain is 300 kOhm over 0 to 2.5 uA of uncancelled photocurrent. A code above the photocurrent drives OUT below REF to the buffer's lower limit, and a gain change with more than 2.5 uA uncancelled drives it to the upper limit. The dark output in G1 carries the X devices' mismatch times 300 kOhm (about 30 mV sigma), which the LED-off sample takes out.
 
 ## Results
 
-Every row of the base amplifier is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core with the specification's 20 pF detector. Every loop keeps 55 deg at every corner only from 20 to 25 pF of detector capacitance, and 45 deg from 15 to 50 pF (datasheet, Detector capacitance). The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
+Every row of the base amplifier is judged on the extracted core. `signoff run signoff/skipt.toml`, as CI runs it, simulates the netlist extracted from the drawn core (capacitance only) at the five corners of the limits file. The schematic column comes from `signoff sim signoff/skipt.toml dc step ac loop thd noise idd startup settle headroom --schematic --samples 0` at the same corners, so it has no mismatch rows. "Worst" is the corner that comes closest to the limit, and the range is over the corners where the row is judged. The model column comes from the model bench at the same five corners (`make ppg` runs it through `signoff sim signoff/skipt.toml model`), fitted to the extracted core at 12.5 uA. Its THD is that of the static transfer alone, so it leaves out the distortion at 50 kHz that the thd testbench sees. Every row of the specification's table is met on the extracted core with the specification's 20 pF detector. Every loop of the core keeps 55 deg at every corner only from 20 to 25 pF of detector capacitance, and 45 deg from 15 to 50 pF (datasheet, Detector capacitance). The project's own rows for the edge back to dark, the supply current under mismatch and the follower margin under mismatch are not met yet, and stand in signoff/pending with their best figures.
 
 The figures in the two tables below were taken before the second gain and the DAC joined the netlist. With them in it (`signoff run signoff/skipt.toml` from `.ci/run` on a clean clone, extracted core), every row of the specification's table is still met where it is judged, and the closest are pm_follower at 55.1 deg and pm at 58.8 deg at ff_085C_1v98, idd at 195.4 uA and noise at 1.24 nA at tt_027C_1v80, and an offset of 8.6 mV (3 sigma). The supply current fell 2.3 uA because the IBIAS pin now sits 0.65 V higher, so the testbench source's 10 MOhm takes less of the bias current. Of the project's mismatch rows, pm_mismatch reads 55.9 deg (ff_085C_1v98 sample 6) and pm_buffer_mismatch 63.8 deg (ss_n20C_1v62 sample 18), both met, while idd_mismatch reads 213.1 uA and pm_follower_mismatch 51.0 deg (ff_085C_1v98 sample 5), both still missed.
 

@@ -31,7 +31,9 @@ spice/skipt_tia.spice makes the three ties, so a design that uses SKIPT as a two
 | detector shunt resistance | | 10 | | MOhm |
 | reference | | 0.5 through 1 kOhm | | V |
 | bias current | | 5 | | uA |
-| load | | 10 pF and 20 kOhm to the reference | | |
+| load | | 10 pF and 20 kOhm to the reference source, ahead of the 1 kOhm to REF | | |
+
+Return the load to the reference source itself, not to the REF pin. A load on the REF pin shares the 1 kOhm with Y, so OUT feeds back into Y and the bandwidth falls below the specification's 2 MHz.
 
 Every figure below was made with the detector of 20 pF and 10 MOhm, the reference, the bias and the load of the table (bench/fixture.spice), unless it says otherwise.
 
